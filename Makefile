@@ -1,0 +1,96 @@
+# ==============================================================================
+# Makefile  compsize views, simulation, layout and tests
+# ==============================================================================
+
+CELL      ?= strongarm_sky130
+KIT       ?= sky130
+TARGET    := targets/$(CELL).tcl
+COMPSIZE  := tclsh bin/compsize
+PDK_ROOT  ?= /opt/pdk
+
+BUILD     := build
+QUANTITY  := $(BUILD)/kits/$(KIT)/quantities.tcl
+VIEWS     := $(BUILD)/design/$(CELL)
+SIZES     := $(VIEWS)/sizes.tcl
+SCHEMATIC := $(VIEWS)/$(CELL).sch
+SYMBOL    := $(VIEWS)/$(CELL).sym
+NETLIST   := $(BUILD)/design/$(CELL).spice
+BENCHES   := $(BUILD)/benches/$(CELL)
+SIMULATED := $(BUILD)/sim/$(CELL)/simulated.tcl
+GDS       := $(BUILD)/layout/$(CELL).gds
+BENCH_NAMES := delay energy offset supply kickback
+BENCH_DECKS := $(addprefix $(BENCHES)/,$(addsuffix .sp,$(BENCH_NAMES)))
+
+LIBRARY   := $(wildcard lib/compsize/*.tcl)
+
+.PHONY: all views save simulate report layout test signoff clean
+.DELETE_ON_ERROR:
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+all: save report
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+views: $(SIZES) $(SCHEMATIC) $(SYMBOL) $(NETLIST) $(BENCH_DECKS)
+
+$(QUANTITY): kits/$(KIT)/kit.tcl lib/compsize/measure.tcl lib/compsize/ngspice.tcl
+	$(COMPSIZE) measure $(KIT) $@
+
+$(SIZES): $(TARGET) $(QUANTITY) intent/strongarm.tcl $(LIBRARY)
+	$(COMPSIZE) size $(TARGET) $(QUANTITY) $@
+
+$(SCHEMATIC) $(SYMBOL) &: $(SIZES) lib/compsize/schematic.tcl
+	$(COMPSIZE) schematic $(SIZES) $(VIEWS)
+
+$(NETLIST): $(SCHEMATIC) $(SYMBOL)
+	$(COMPSIZE) netlist $(SCHEMATIC) $@
+
+$(BENCH_DECKS) &: $(TARGET) $(SIZES) lib/compsize/benches.tcl
+	$(COMPSIZE) benches $(TARGET) $(SIZES) $(BENCHES)
+
+# The committed copies, which sign-off holds equal to a rebuild
+save: views
+	mkdir -p design/$(CELL) benches/$(CELL)
+	cp $(SIZES) $(SCHEMATIC) $(SYMBOL) design/$(CELL)/
+	cp $(BENCH_DECKS) benches/$(CELL)/
+
+# ------------------------------------------------------------------------------
+# Schematic-level simulation
+# ------------------------------------------------------------------------------
+
+simulate: $(SIMULATED)
+
+$(SIMULATED): $(NETLIST) $(BENCH_DECKS) lib/compsize/simulate.tcl
+	$(COMPSIZE) simulate $(TARGET) $(NETLIST) $(BENCHES) $(dir $@)
+
+report: $(SIMULATED)
+	$(COMPSIZE) report $(VIEWS)/predicted.tcl $(SIMULATED)
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS): $(SIZES) layout/$(KIT)/strongarm.tcl
+	mkdir -p $(dir $@)
+	SIZES=$(SIZES) OUT=$@ magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$(KIT)/strongarm.tcl </dev/null
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test:
+	tclsh tests/all.tcl
+
+signoff: views layout
+	signoff run signoff/$(CELL).toml
+
+clean:
+	rm -rf $(BUILD)

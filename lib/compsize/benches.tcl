@@ -1,0 +1,641 @@
+# ==============================================================================
+# benches.tcl  the five ngspice benches of a comparator
+# ==============================================================================
+
+namespace eval ::compsize::benches {
+    variable names {delay energy offset supply kickback}
+
+    # Method of the benches
+    #   name               value    unit
+    variable method {
+        test_input         1e-3     V
+        overdrive          0.25     {share of the supply}
+        source_resistance  1e3      Ohm
+        energy_cycles      8        cycles
+        offset_range       40e-3    V
+        probe_shift        1e-6     V
+        offset_probes      11       probes
+        supply_window      2e-3     V
+        supply_probes      7        probes
+        ripple             100e-3   {V peak to peak}
+        supply_step        50e-3    V
+        step               5e-12    s
+    }
+
+    # Target keys that the benches read
+    variable target_keys {cell kit supply input_cm clock clock_edge load}
+}
+
+# ------------------------------------------------------------------------------
+# Numbers and timing
+# ------------------------------------------------------------------------------
+
+proc ::compsize::benches::setting {name} {
+    variable method
+    foreach {key value unit} $method {
+        if {$key eq $name} {
+            return $value
+        }
+    }
+    ::compsize::fail "benches: no method setting $name"
+}
+
+# Fixed six-digit text
+proc ::compsize::benches::number {value} {
+    set text [format %.6g $value]
+    if {$text eq "-0"} {
+        set text 0
+    }
+    return $text
+}
+
+# 50 % point of the rising CLK edge of cycle k
+proc ::compsize::benches::rise {timing k} {
+    dict with timing {
+        return [expr {$k * $period + $period / 2.0}]
+    }
+}
+
+# Start of the falling CLK edge, where a decision is read
+proc ::compsize::benches::read_time {timing k} {
+    dict with timing {
+        return [expr {($k + 1) * $period - $edge / 2.0}]
+    }
+}
+
+# Input step before cycle k
+proc ::compsize::benches::change {timing k} {
+    dict with timing {
+        return [expr {$k * $period + $period / 4.0}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+proc ::compsize::benches::check_inputs {target sizes kit} {
+    variable target_keys
+
+    # Target
+    foreach key $target_keys {
+        if {![dict exists $target $key]} {
+            ::compsize::fail "benches: the target has no $key"
+        }
+    }
+    foreach key {supply input_cm clock clock_edge load} {
+        set value [dict get $target $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            ::compsize::fail "benches: target $key = '$value' is not a number above zero"
+        }
+    }
+    if {2.0 * [dict get $target clock_edge] >= 1.0 / [dict get $target clock]} {
+        ::compsize::fail "benches: target clock_edge does not fit twice in one clock period"
+    }
+
+    # Sizes
+    foreach key {cell kit size} {
+        if {![dict exists $sizes $key]} {
+            ::compsize::fail "benches: the sizes have no $key"
+        }
+    }
+    foreach key {cell kit} {
+        if {[dict get $sizes $key] ne [dict get $target $key]} {
+            ::compsize::fail "benches: the sizes are for $key [dict get $sizes $key], the target for [dict get $target $key]"
+        }
+    }
+    foreach role $::compsize::sizes::roles {
+        if {![dict exists [dict get $sizes size] $role]} {
+            ::compsize::fail "benches: the sizes have no size($role)"
+        }
+        foreach key {w l nf} {
+            set entry [dict get $sizes size $role]
+            if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                ::compsize::fail "benches: size($role) has no number for $key"
+            }
+        }
+    }
+
+    # Kit
+    foreach key {name model_library corners} {
+        if {![dict exists $kit $key]} {
+            ::compsize::fail "benches: the kit has no $key"
+        }
+    }
+    if {[dict get $kit name] ne [dict get $target kit]} {
+        ::compsize::fail "benches: the kit is [dict get $kit name], the target asks for [dict get $target kit]"
+    }
+    set first [lindex [dict get $kit corners] 1]
+    if {[catch {dict exists $first section} found] || !$found} {
+        ::compsize::fail "benches: the first corner of kit [dict get $kit name] has no model section"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Shared deck parts
+# ------------------------------------------------------------------------------
+
+# Title, generator line and banner
+proc ::compsize::benches::head {context bench description} {
+    set cell [dict get $context cell]
+    set rule "* [string repeat = 78]"
+    return [join [list \
+        "$cell $bench bench" \
+        "* Generated by bin/compsize benches from targets/$cell.tcl and design/$cell/sizes.tcl; remake with make views" \
+        $rule \
+        "* $bench.sp  $description" \
+        $rule] \n]
+}
+
+proc ::compsize::benches::title {text} {
+    return "* [string repeat - 78]\n* $text\n* [string repeat - 78]"
+}
+
+# The model library is named under PDK_ROOT, so that the deck does not change
+# with the machine. signoff drops these two lines and brings its own.
+proc ::compsize::benches::models {context} {
+    set library [dict get $context library]
+    if {[info exists ::env(PDK_ROOT)]} {
+        set root [string trimright $::env(PDK_ROOT) /]/
+        if {[string first $root $library] == 0} {
+            set library "\$PDK_ROOT/[string range $library [string length $root] end]"
+        }
+    }
+    return [join [list \
+        [title "Models, cell and supply for a run by hand"] \
+        "" \
+        "* A run by hand needs the kit's ngspice spinit as .spiceinit, whose" \
+        "* ngbehavior=hsa takes W as the width over all nf fingers." \
+        ".lib $library [dict get $context section]" \
+        ".include build/design/[dict get $context cell].spice" \
+        ".param vdd=[number [dict get $context supply]]"] \n]
+}
+
+# Supply, clock and common mode
+proc ::compsize::benches::sources {context {disturbed 0}} {
+    set timing [dict get $context timing]
+    set period [dict get $timing period]
+    set edge [dict get $timing edge]
+    set delay [number [expr {$period / 2.0 - $edge / 2.0}]]
+    set width [number [expr {$period / 2.0 - $edge}]]
+    set lines [list [title "Supply, clock and input common mode"] ""]
+    # A disturbance rides on a second source in series, so that the supply
+    # itself stays {vdd}.
+    if {$disturbed} {
+        lappend lines \
+            "vvdd      supply  0       {vdd}" \
+            "vripple   vdd     supply  dc 0"
+    } else {
+        lappend lines "vvdd      vdd     0       {vdd}"
+    }
+    lappend lines \
+        "vclk      clk     0       pulse(0 {vdd} $delay [number $edge] [number $edge] $width [number $period])" \
+        "vcm       cm      0       [number [dict get $context input_cm]]"
+    return [join $lines \n]
+}
+
+# Half the input difference per side, one value per cycle
+proc ::compsize::benches::input_wave {context differences} {
+    set timing [dict get $context timing]
+    set edge [dict get $timing edge]
+    set points [list 0 [number [expr {[lindex $differences 0] / 2.0}]]]
+    for {set k 1} {$k < [llength $differences]} {incr k} {
+        set start [change $timing $k]
+        lappend points \
+            [number $start] [number [expr {[lindex $differences $k-1] / 2.0}]] \
+            [number [expr {$start + $edge}]] [number [expr {[lindex $differences $k] / 2.0}]]
+    }
+    return "pwl([join $points])"
+}
+
+# Ideal inputs, or inputs through a source resistance
+proc ::compsize::benches::inputs {context wave {resistance {}}} {
+    set lines [list [title "Inputs"] ""]
+    if {$resistance eq ""} {
+        lappend lines \
+            "vinp      inp     cm      $wave" \
+            "vinn      cm      inn     $wave"
+    } else {
+        set resistance [number $resistance]
+        lappend lines \
+            "vsourcep  sourcep cm      $wave" \
+            "vsourcen  cm      sourcen $wave" \
+            "rsourcep  sourcep inp     $resistance" \
+            "rsourcen  sourcen inn     $resistance"
+    }
+    return [join $lines \n]
+}
+
+proc ::compsize::benches::cell {context} {
+    set load [number [dict get $context load]]
+    return [join [list \
+        [title "Cell and loads"] \
+        "" \
+        "xdut      inp inn clk outp outn vdd 0 [dict get $context cell]" \
+        "cloadp    outp    0       $load" \
+        "cloadn    outn    0       $load"] \n]
+}
+
+proc ::compsize::benches::transient {context stop} {
+    set step [number [dict get $context step]]
+    return "tran $step [number $stop] 0 $step"
+}
+
+# Whole deck, the control block last
+proc ::compsize::benches::deck {parts} {
+    set parts [linsert $parts end-1 [title "Run and figures"]]
+    return "[join $parts \n\n]\n\n.end\n"
+}
+
+# ------------------------------------------------------------------------------
+# Delay
+# ------------------------------------------------------------------------------
+
+# Both latch outputs reset high, so both outputs start low and with 1 mV both
+# may rise through 50 % before one falls back. The decision is therefore the
+# last time the pair enters its final state (correct output above half the
+# supply and the other below) within the evaluation phase, and the final
+# state must be the correct one.
+proc ::compsize::benches::delay {context} {
+    # Overdrive and test cycles of both signs
+    set timing [dict get $context timing]
+    set test [setting test_input]
+    set overdrive [expr {[setting overdrive] * [dict get $context supply]}]
+    set differences [list [expr {-$overdrive}] $test $overdrive [expr {-$test}]]
+    set signs {negative positive positive negative}
+    set stop [expr {[llength $differences] * [dict get $timing period]}]
+
+    set control [list \
+        ".control" \
+        "set num_threads=1" \
+        [transient $context $stop] \
+        "" \
+        "* Final states" \
+        "let half = 0.5 * v(vdd)\[0\]" \
+        "let upper_p = v(outp) - half" \
+        "let lower_n = half - v(outn)" \
+        "let upper_n = v(outn) - half" \
+        "let lower_p = half - v(outp)" \
+        "let positive = 0.5 * (upper_p + lower_n - abs(upper_p - lower_n))" \
+        "let negative = 0.5 * (upper_n + lower_p - abs(upper_n - lower_p))"]
+    lappend control "" "* Each cycle in its final state"
+    set valid {}
+    for {set k 0} {$k < [llength $differences]} {incr k} {
+        lappend control "meas tran final_$k find [lindex $signs $k] at=[number [read_time $timing $k]]"
+        lappend valid "(final_$k gt 0)"
+    }
+    lappend control "let valid = [join $valid { * }]"
+    lappend control "" "* Last entry into the final state after the 1 mV cycles"
+    set times {}
+    foreach k {1 3} {
+        set start [number [rise $timing $k]]
+        lappend control \
+            "let decided_$k = 0" \
+            "meas tran decided_$k when [lindex $signs $k]=0 rise=last from=$start to=[number [read_time $timing $k]]" \
+            "let delay_$k = decided_$k - $start" \
+            "let valid = valid * (delay_$k gt 0)"
+        lappend times delay_$k
+    }
+    lappend control \
+        "let worst = [lindex $times 0]" \
+        "if [lindex $times 1] > worst" \
+        "  let worst = [lindex $times 1]" \
+        "end" \
+        "" \
+        "* Figure" \
+        "if valid > 0" \
+        "  let decision_time_ps = 1e12 * worst" \
+        "  print decision_time_ps" \
+        "else" \
+        "  echo \"delay: a cycle ended in the wrong state or never decided\"" \
+        "  echo \"decision_time_ps = failed\"" \
+        "end" \
+        ".endc"
+
+    return [deck [list \
+        [head $context delay "decision time after an opposite overdrive"] \
+        [models $context] \
+        [sources $context] \
+        [inputs $context [input_wave $context $differences]] \
+        [cell $context] \
+        [join $control \n]]]
+}
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+
+# The CLK pin drives gates only, so its net charge over a cycle is zero. A
+# clock driver takes the charge of each rising edge from its supply, so only
+# the current into the pin is counted, at the clock's high level.
+proc ::compsize::benches::energy {context} {
+    set timing [dict get $context timing]
+    set period [dict get $timing period]
+    set test [setting test_input]
+    set cycles [setting energy_cycles]
+    set differences {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend differences [expr {$k % 2 ? -$test : $test}]
+    }
+    set start [expr {[rise $timing 0] - $period / 8.0}]
+    set stop [expr {$start + $cycles * $period}]
+    set window "from=[number $start] to=[number $stop]"
+
+    set control [list \
+        ".control" \
+        "set num_threads=1" \
+        [transient $context $stop] \
+        "" \
+        "* Supply and clock" \
+        "let supply_power = -v(vdd) * i(vvdd)" \
+        "let clock_current = -i(vclk)" \
+        "let clock_delivered = 0.5 * (clock_current + abs(clock_current))" \
+        "meas tran supply_energy integ supply_power $window" \
+        "meas tran clock_charge integ clock_delivered $window" \
+        "let clock_high = vecmax(v(clk))" \
+        "" \
+        "* Figure" \
+        "let energy_fj = 1e15 * (supply_energy + clock_high * clock_charge) / $cycles" \
+        "print energy_fj" \
+        ".endc"]
+
+    return [deck [list \
+        [head $context energy "energy per comparison over whole cycles"] \
+        [models $context] \
+        [sources $context] \
+        [inputs $context [input_wave $context $differences]] \
+        [cell $context] \
+        [join $control \n]]]
+}
+
+# ------------------------------------------------------------------------------
+# Trip point search
+# ------------------------------------------------------------------------------
+
+# Control lines of one bisection. Each probe runs two cycles at one input
+# difference and reads the second decision. A probe that decides neither way,
+# or a trip point outside the window, sets the vector failed.
+proc ::compsize::benches::search {context name low high probes} {
+    set timing [dict get $context timing]
+    set stop [expr {2 * [dict get $timing period]}]
+    set read [number [read_time $timing 1]]
+    return [join [list \
+        "let low = $low" \
+        "let high = $high" \
+        "let low_moved = 0" \
+        "let high_moved = 0" \
+        "let undecided = 0" \
+        "let probe = 0" \
+        "while probe < $probes" \
+        "  let middle = 0.5 * (low + high)" \
+        "  let half_difference = 0.5 * middle" \
+        "  alter vinp dc = \$&half_difference" \
+        "  alter vinn dc = \$&half_difference" \
+        "  [transient $context $stop]" \
+        "  let difference = v(outp) - v(outn)" \
+        "  meas tran difference_end find difference at=$read" \
+        "  meas tran supply_end find v(vdd) at=$read" \
+        "  let up = difference_end gt (0.5 * supply_end)" \
+        "  let down = difference_end lt (-0.5 * supply_end)" \
+        "  set up = \"\$&up\"" \
+        "  set down = \"\$&down\"" \
+        "  setplot const" \
+        "  destroy all" \
+        "  if \$up > 0" \
+        "    let high = middle" \
+        "    let high_moved = 1" \
+        "  else" \
+        "    if \$down > 0" \
+        "      let low = middle" \
+        "      let low_moved = 1" \
+        "    else" \
+        "      echo \"$name: probe \$&probe decided neither way\"" \
+        "      let undecided = 1" \
+        "      let failed = 1" \
+        "      break" \
+        "    end" \
+        "  end" \
+        "  let probe = probe + 1" \
+        "end" \
+        "if low_moved * high_moved + undecided < 1" \
+        "  echo \"$name: the trip point lies outside the window\"" \
+        "  let failed = 1" \
+        "end" \
+        "let $name = 0.5 * (low + high)"] \n]
+}
+
+# The window is moved by a small fraction of the final resolution, so that no
+# probe falls exactly on the balance point of a symmetric netlist, where the
+# simulated latch can stay balanced through the whole evaluation phase.
+proc ::compsize::benches::trip_window {} {
+    set range [setting offset_range]
+    set shift [setting probe_shift]
+    return [list [number [expr {$shift - $range}]] [number [expr {$shift + $range}]]]
+}
+
+# ------------------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------------------
+
+proc ::compsize::benches::offset {context} {
+    lassign [trip_window] low high
+    set control [list \
+        ".control" \
+        "set num_threads=1" \
+        "let failed = 0" \
+        "" \
+        "* Bisection" \
+        [search $context trip $low $high [setting offset_probes]] \
+        "" \
+        "* Figures" \
+        "if failed > 0" \
+        "  echo \"offset_mv = failed\"" \
+        "  echo \"offset_magnitude_mv = failed\"" \
+        "else" \
+        "  let offset_mv = 1e3 * trip" \
+        "  let offset_magnitude_mv = abs(offset_mv)" \
+        "  print offset_mv" \
+        "  print offset_magnitude_mv" \
+        "end" \
+        ".endc"]
+
+    return [deck [list \
+        [head $context offset "trip point by bisection, without noise"] \
+        [models $context] \
+        [sources $context] \
+        [inputs $context "dc 0"] \
+        [cell $context] \
+        [join $control \n]]]
+}
+
+# ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+# Ripple phase 0 puts the rising zero crossing of the ripple on the 50 %
+# point of each rising CLK edge. The rising edges fall on odd multiples of
+# half a period, so the source's own phase is shifted by 180 degrees.
+proc ::compsize::benches::supply {context} {
+    set timing [dict get $context timing]
+    set frequency [number [expr {1.0 / [dict get $timing period]}]]
+    lassign [trip_window] low high
+    set window [setting supply_window]
+    set amplitude [number [expr {[setting ripple] / 2.0}]]
+    set shift [setting supply_step]
+
+    set cases {}
+    foreach phase {0 90 180 270} {
+        lappend cases ripple_$phase "ripple at phase $phase" \
+            "\[ 0 $amplitude $frequency 0 0 [expr {($phase + 180) % 360}] \]"
+    }
+    lappend cases \
+        raised  "supply raised"  "\[ [number $shift] 0 $frequency 0 0 0 \]" \
+        lowered "supply lowered" "\[ [number [expr {-$shift}]] 0 $frequency 0 0 0 \]"
+
+    set control [list \
+        ".control" \
+        "set num_threads=1" \
+        "let failed = 0" \
+        "" \
+        "* Clean trip point" \
+        [search $context trip_clean $low $high [setting offset_probes]] \
+        "let trip_clean_mv = 1e3 * trip_clean" \
+        "print trip_clean_mv" \
+        "let lowest = trip_clean" \
+        "let highest = trip_clean"]
+    foreach {name description source} $cases {
+        lappend control \
+            "" \
+            "* Trip point, $description" \
+            "alter vripple sin = $source" \
+            [search $context trip_$name \
+                "trip_clean - [number $window]" "trip_clean + [number $window]" [setting supply_probes]] \
+            "let trip_${name}_mv = 1e3 * trip_$name" \
+            "print trip_${name}_mv" \
+            "if trip_$name < lowest" \
+            "  let lowest = trip_$name" \
+            "end" \
+            "if trip_$name > highest" \
+            "  let highest = trip_$name" \
+            "end"
+    }
+    lappend control \
+        "" \
+        "* Figure" \
+        "if failed > 0" \
+        "  echo \"trip_shift_mv = failed\"" \
+        "else" \
+        "  let trip_shift_mv = 1e3 * (highest - lowest)" \
+        "  print trip_shift_mv" \
+        "end" \
+        ".endc"
+
+    return [deck [list \
+        [head $context supply "trip point shift under supply ripple and steps"] \
+        [models $context] \
+        [sources $context 1] \
+        [inputs $context "dc 0"] \
+        [cell $context] \
+        [join $control \n]]]
+}
+
+# ------------------------------------------------------------------------------
+# Kickback
+# ------------------------------------------------------------------------------
+
+# A window starts an eighth of a period after the source has stepped, so that
+# the source settling through its resistance is not counted, and ends where
+# the next step begins.
+proc ::compsize::benches::kickback {context} {
+    set timing [dict get $context timing]
+    set period [dict get $timing period]
+    set test [setting test_input]
+    set differences [list [expr {-$test}] $test [expr {-$test}]]
+    set stop [change $timing 3]
+
+    set control [list \
+        ".control" \
+        "set num_threads=1" \
+        [transient $context $stop] \
+        "" \
+        "* Kickback and decisions" \
+        "let kick = abs(v(inp) - v(inn) - v(sourcep) + v(sourcen))" \
+        "let difference = v(outp) - v(outn)" \
+        "let valid = 1"]
+    foreach k {1 2} relation {"gt (0.5" "lt (-0.5"} {
+        set from [number [expr {[change $timing $k] + $period / 8.0}]]
+        set to [number [change $timing [expr {$k + 1}]]]
+        set read [number [read_time $timing $k]]
+        lappend control \
+            "meas tran kick_$k max kick from=$from to=$to" \
+            "meas tran difference_$k find difference at=$read" \
+            "meas tran supply_$k find v(vdd) at=$read" \
+            "let valid = valid * (difference_$k $relation * supply_$k))"
+    }
+    lappend control \
+        "let peak = kick_1" \
+        "if kick_2 > peak" \
+        "  let peak = kick_2" \
+        "end" \
+        "" \
+        "* Figure" \
+        "if valid > 0" \
+        "  let kickback_mv = 1e3 * peak" \
+        "  print kickback_mv" \
+        "else" \
+        "  echo \"kickback: the two cycles did not decide both ways\"" \
+        "  echo \"kickback_mv = failed\"" \
+        "end" \
+        ".endc"
+
+    return [deck [list \
+        [head $context kickback "differential kickback onto resistive sources"] \
+        [models $context] \
+        [sources $context] \
+        [inputs $context [input_wave $context $differences] [setting source_resistance]] \
+        [cell $context] \
+        [join $control \n]]]
+}
+
+# ------------------------------------------------------------------------------
+# Writer
+# ------------------------------------------------------------------------------
+
+# Writes FOLDER/BENCH.sp for each bench and returns the paths. STEP, the
+# largest time step, is given only to compare against a finer step.
+proc ::compsize::benches::write {target sizes kit folder {step {}}} {
+    variable names
+    check_inputs $target $sizes $kit
+    if {$step eq ""} {
+        set step [setting step]
+    }
+    if {![string is double -strict $step] || $step <= 0} {
+        ::compsize::fail "benches: time step '$step' is not a number above zero"
+    }
+
+    # Context of the decks
+    set corners [dict get $kit corners]
+    set context [dict create \
+        cell     [dict get $target cell] \
+        supply   [dict get $target supply] \
+        input_cm [dict get $target input_cm] \
+        load     [dict get $target load] \
+        library  [dict get $kit model_library] \
+        section  [dict get [lindex $corners 1] section] \
+        step     $step \
+        timing   [dict create \
+            period [expr {1.0 / [dict get $target clock]}] \
+            edge   [dict get $target clock_edge]]]
+
+    # Every deck is made before the first is written, so that a bad input
+    # writes nothing.
+    set texts {}
+    foreach name $names {
+        lappend texts [$name $context]
+    }
+    set paths {}
+    foreach name $names text $texts {
+        lappend paths [::compsize::write_file [file join $folder $name.sp] $text]
+    }
+    return $paths
+}

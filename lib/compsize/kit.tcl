@@ -1,0 +1,57 @@
+# ==============================================================================
+# kit.tcl  loading a kit profile
+# ==============================================================================
+
+namespace eval ::compsize::kit {
+    variable required {
+        name pdk nmos pmos xschem_nmos xschem_pmos vdd_nominal input_cm
+        model_library corners grid min_length min_width min_finger max_finger
+    }
+}
+
+# Returns the kit profile as a dict. The model library is given as a whole
+# path under PDK_ROOT, and each corner's sections must be in it.
+proc ::compsize::kit::load {kits_folder name} {
+    variable required
+    set path [file join $kits_folder $name kit.tcl]
+    if {![file readable $path]} {
+        ::compsize::fail "$path: kit $name is not a kit of this project"
+    }
+    set child [interp create -safe]
+    try {
+        $child eval [::compsize::read_file $path]
+        foreach key $required {
+            if {![$child eval [list info exists kit($key)]]} {
+                ::compsize::fail "$path: kit($key) is not set"
+            }
+            dict set result $key [$child eval [list set kit($key)]]
+        }
+    } trap {TCL} {message} {
+        ::compsize::fail "$path: $message"
+    } finally {
+        interp delete $child
+    }
+
+    # Model library
+    if {![info exists ::env(PDK_ROOT)]} {
+        ::compsize::fail "$path: PDK_ROOT is not set"
+    }
+    set library [file join $::env(PDK_ROOT) [dict get $result model_library]]
+    if {![file readable $library]} {
+        ::compsize::fail "$path: model library $library cannot be read"
+    }
+    dict set result model_library $library
+    set sections {}
+    foreach {line section} [regexp -all -inline -line {^\.lib\s+(\S+)\s*$} [::compsize::read_file $library]] {
+        lappend sections $section
+    }
+    foreach {corner entry} [dict get $result corners] {
+        foreach key {section mismatch} {
+            set wanted [dict get $entry $key]
+            if {$wanted ni $sections} {
+                ::compsize::fail "$path: corner $corner: section $wanted is not in $library"
+            }
+        }
+    }
+    return $result
+}

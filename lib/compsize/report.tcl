@@ -1,0 +1,60 @@
+# ==============================================================================
+# report.tcl  predicted against simulated figures
+# ==============================================================================
+
+namespace eval ::compsize::report {
+    # Row, predicted key, simulated key, unit
+    variable rows {
+        decision_time  decision_time  delay     ps
+        energy         energy         energy    fJ
+        kickback       kickback       kickback  mV
+    }
+}
+
+proc ::compsize::report::read_array {path name} {
+    set child [interp create -safe]
+    try {
+        $child eval [::compsize::read_file $path]
+        if {![$child eval [list array exists $name]]} {
+            ::compsize::fail "$path: $name is not set"
+        }
+        return [$child eval [list array get $name]]
+    } trap {TCL} {message} {
+        ::compsize::fail "$path: $message"
+    } finally {
+        interp delete $child
+    }
+}
+
+# A table of each row at each corner with both figures and their ratio. A
+# figure missing from either file ends the report.
+proc ::compsize::report::table {predicted_path simulated_path} {
+    variable rows
+    set predicted [read_array $predicted_path predicted]
+    set simulated [read_array $simulated_path simulated]
+    set text [format "%-15s %-8s %10s %10s %7s %s\n" row corner predicted simulated ratio unit]
+    foreach {row prediction simulation unit} $rows {
+        foreach corner {tt ss_cold ff_hot} {
+            set have_predicted [dict exists $predicted $prediction,$corner]
+            set have_simulated [dict exists $simulated $simulation,$corner]
+            if {!$have_predicted && !$have_simulated} {
+                continue
+            }
+            if {!$have_predicted || !$have_simulated} {
+                ::compsize::fail "$row at $corner is in only one of $predicted_path and $simulated_path"
+            }
+            set p [dict get $predicted $prediction,$corner]
+            set s [dict get $simulated $simulation,$corner]
+            append text [format "%-15s %-8s %10.4g %10.4g %7.3f %s\n" $row $corner $p $s [expr {$s / $p}] $unit]
+        }
+    }
+    foreach corner {tt ss_cold ff_hot} {
+        if {[dict exists $simulated offset,$corner]} {
+            append text [format "%-15s %-8s %10s %10.4g %7s %s\n" systematic_offset $corner - [dict get $simulated offset,$corner] - mV]
+        }
+        if {[dict exists $simulated supply,$corner]} {
+            append text [format "%-15s %-8s %10s %10.4g %7s %s\n" supply_trip_shift $corner "not predicted" [dict get $simulated supply,$corner] - mV]
+        }
+    }
+    return $text
+}

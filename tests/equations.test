@@ -1,0 +1,541 @@
+# ==============================================================================
+# equations.test  StrongARM equations against hand calculations
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require compsize
+
+# ------------------------------------------------------------------------------
+# Fixtures
+# ------------------------------------------------------------------------------
+
+set cases [file join $root tests cases equations]
+source [file join $root intent strongarm.tcl]
+
+# The equations are called by their bare names
+namespace path ::compsize::strongarm
+
+set quantities [::compsize::size::read_quantities [file join $cases quantities.tcl]]
+set sizes      [dict get [::compsize::sizes::read [file join $cases sizes.tcl]] size]
+set tt         [dict get $quantities tt]
+set mismatch   [dict get $quantities mismatch]
+set load       5e-15
+
+# Grid and minimum sizes for device and the search, in um
+set kit [dict create grid 0.005 min_length 0.15 min_finger 0.42]
+
+# Each triple is a name, the code's value and the hand value. The result
+# lists every value more than 5 % off its hand value, and every value that
+# is no number.
+proc within {args} {
+    set result {}
+    foreach {name actual expected} $args {
+        if {![string is double -strict $actual] || !(abs($actual - $expected) <= 0.05 * abs($expected))} {
+            if {[string is double -strict $actual]} {
+                set actual [format %.5g $actual]
+            }
+            lappend result [format "%s %s, by hand %.5g" $name $actual $expected]
+        }
+    }
+    return $result
+}
+
+# Runs a script that must fail, and returns every unmet condition: an
+# error, on one line, that names each of the given words
+proc refusal {script words} {
+    if {![catch {uplevel 1 $script} message]} {
+        return [list "no error"]
+    }
+    set result {}
+    if {[string first \n $message] >= 0} {
+        lappend result "more than one line: $message"
+    }
+    foreach word $words {
+        if {![regexp "\\m[string map {. \\.} $word]\\M" $message]} {
+            lappend result "$word not named: $message"
+        }
+    }
+    return $result
+}
+
+# Figures of three corners, each row a list of tt, ss_cold and ff_hot values
+proc corner_figures {rows} {
+    set result [dict create]
+    foreach corner {tt ss_cold ff_hot} index {0 1 2} {
+        dict for {row values} $rows {
+            dict set result $corner $row [dict create value [lindex $values $index]]
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+test equations-1.1 {interpolate inside a two-column table and at its ends} -body {
+    set table {0.0 0.0  1.0 10.0  2.0 30.0}
+    # 0.5 lies halfway to 10, 1.5 halfway from 10 to 30
+    within \
+        start  [interpolate $table 0.0] 0.0 \
+        first  [interpolate $table 0.5] 5.0 \
+        second [interpolate $table 1.5] 20.0 \
+        end    [interpolate $table 2.0] 30.0
+} -result {}
+
+test equations-1.2 {interpolate picks the column of a four-column table} -body {
+    set table [dict get $tt input 0.15]
+    # At V_tail = 0.25 V: 8 - 16 x 0.25 = 4 uA, 200 - 400 x 0.25 = 100 uS, 0.5 + 0.25 x 0.25 = 0.5625 V
+    within \
+        current     [interpolate $table 0.25 1 4] 4e-6 \
+        gm          [interpolate $table 0.25 2 4] 100e-6 \
+        threshold   [interpolate $table 0.25 3 4] 0.5625
+} -result {}
+
+test equations-1.3 {interpolate below its table fails} -body {
+    refusal {interpolate {0.0 0.0 1.0 10.0 2.0 30.0} -0.1} {0.1 outside}
+} -result {}
+
+test equations-1.4 {interpolate above its table fails} -body {
+    refusal {interpolate [dict get $tt input 0.15] 0.5 1 4} {0.5 outside}
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Grid and fingers
+# ------------------------------------------------------------------------------
+
+# Width, total and finger count of a device, with the check that each
+# finger lies on the 0.005 um grid
+proc snapped {width even} {
+    set entry [device $::kit $width 0.15 $even]
+    set w [dict get $entry w]
+    set nf [dict get $entry nf]
+    set steps [expr {$w / $nf / 0.005}]
+    return [list [format %.3f $w] $nf [expr {abs($steps - round($steps)) < 1e-6}]]
+}
+
+test equations-2.1 {device rounds each finger up to the 0.005 um grid} -body {
+    # 1.0031 um on one finger becomes 1.005 um
+    # 2.001 um on two fingers is 1.0005 um each, which becomes 1.005 um, 2.010 um in all
+    # 4.003 um on four fingers is 1.00075 um each, which becomes 1.005 um, 4.020 um in all
+    # 1.995 um lies on the grid and is kept
+    list [snapped 1.0031 0] [snapped 2.001 1] [snapped 4.003 1] [snapped 1.995 0]
+} -result {{1.005 1 1} {2.010 2 1} {4.020 4 1} {1.995 1 1}}
+
+test equations-2.2 {device gives even finger counts where asked} -body {
+    # 1.0 um needs one finger, and two where even
+    # 4.1 um needs three fingers of at most 2 um (1.37 um on the grid), and four where even
+    # 12 um needs six fingers of 2 um
+    list [snapped 1.0 0] [snapped 1.0 1] [snapped 4.1 0] [snapped 4.1 1] [snapped 12.0 1]
+} -result {{1.000 1 1} {1.000 2 1} {4.110 3 1} {4.100 4 1} {12.000 6 1}}
+
+test equations-2.3 {device takes the least finger count under the 2 um limit} -body {
+    # 3.9 um fits two fingers of 1.95 um, and 2.0 um fits one finger exactly
+    list [snapped 3.9 0] [snapped 2.0 0] [snapped 2.0001 0]
+} -result {{3.900 2 1} {2.000 1 1} {2.010 2 1}}
+
+test equations-2.4 {device takes the greater of the finger and the kit's minimum} -body {
+    # 0.3 um is raised to the 0.42 um minimum, 0.6 um is kept
+    # 0.6 um on two fingers is 0.3 um each, raised to 0.42 um
+    list [snapped 0.3 0] [snapped 0.6 0] [snapped 0.6 1]
+} -result {{0.420 1 1} {0.600 1 1} {0.840 2 1}}
+
+# ------------------------------------------------------------------------------
+# Operating point and thresholds
+# ------------------------------------------------------------------------------
+
+test equations-3.1 {operating point at the start of evaluation} -body {
+    set terms [dict get [operating_point $tt $sizes] terms]
+    # 2 x 10 um x (8 uA - 16 uA/V x V) = 2 um x 160 uA/V x V gives 160 = 960 V, V = 0.25 V
+    # I = 10 um x (8 - 16 x 0.25) uA = 40 uA, g_m = 10 um x 100 uS = 1 mS
+    # V_ov = 2 x 40 uA / 1 mS = 80 mV
+    within \
+        tail_voltage     [dict get $terms tail_voltage]     0.25 \
+        current          [dict get $terms current]          40e-6 \
+        transconductance [dict get $terms transconductance] 1e-3 \
+        overdrive        [dict get $terms overdrive]        0.080
+} -result {}
+
+test equations-3.2 {latch threshold with a table short of and past the supply} -body {
+    # drop = 0.55 + 0.25 x (1.8 - drop) gives 1.25 drop = 1.0, drop = 0.8 V
+    set longer [dict replace $tt threshold_n {0.0 0.55 60e-6  1.0 0.80 40e-6  2.0 1.05 20e-6}]
+    within \
+        short_table [latch_threshold $tt] 0.8 \
+        long_table  [latch_threshold $longer] 0.8
+} -result {}
+
+test equations-3.3 {PMOS threshold} -body {
+    # drop = 0.6 - 0.2 x drop gives drop = 0.5 V
+    within threshold [pmos_threshold $tt] 0.5
+} -result {}
+
+test equations-3.4 {latch transconductance takes the greater of start and mid-rail} -body {
+    # NMOS at V_SB = 1.8 - 0.8 = 1.0 V: 60 - 20 x 1.0 = 40 uS/um against 30 uS/um mid-rail
+    # PMOS at a drop of 0.5 V: 60 x 0.3 = 18 uS/um against 30 uS/um mid-rail
+    # Swapped: 50 uS/um mid-rail for the NMOS, 10 uS/um mid-rail for the PMOS
+    set swapped [dict replace $tt middle_n {id 20e-6 gm 50e-6 cgg 1.0e-15} middle_p {id 10e-6 gm 10e-6 cgg 2.0e-15}]
+    within \
+        n_start  [latch_transconductance $tt n]       40.0 \
+        p_middle [latch_transconductance $tt p]       30.0 \
+        n_middle [latch_transconductance $swapped n]  50.0 \
+        p_start  [latch_transconductance $swapped p]  18.0
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Node capacitances
+# ------------------------------------------------------------------------------
+
+test equations-4.1 {node capacitances} -body {
+    set nodes [capacitances $tt $sizes $load]
+    # integration: 10 x 0.5 + 2 x 0.5 + 1 x 1.0 = 7 fF
+    # latch: drains 2 x 0.5 + 2 x 0.6 + 1 x 1.0, gates 2 x 1 + 2 x 2 + 1 x 1 + 2 x 2 = 14.2 fF
+    # pin: 1 x 1 + 2 x 2 = 5 fF
+    # clock_bar: drains 1 x 0.8 + 2 x 1.0, gates 2 x 1 + 4 x 2 = 12.8 fF
+    # clock_internal: drains 2 x 0.5 + 4 x 0.6, tail gate 2 x 1, reset gates 2 x 2 x (1 + 1),
+    #   overlap 2 x 0.1 x (2 x 1 + 1) = 1 + 2.4 + 2 + 8 + 0.6 = 14 fF
+    # output: 1 x 0.8 + 2 x 1.0 + 5 = 7.8 fF
+    within \
+        integration    [dict get $nodes integration]    7.0e-15 \
+        latch          [dict get $nodes latch]          14.2e-15 \
+        pin            [dict get $nodes pin]            5.0e-15 \
+        clock_bar      [dict get $nodes clock_bar]      12.8e-15 \
+        clock_internal [dict get $nodes clock_internal] 14.0e-15 \
+        output         [dict get $nodes output]         7.8e-15
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Integration
+# ------------------------------------------------------------------------------
+
+test equations-5.1 {integration time and gain} -body {
+    set result [integration $tt $sizes $load]
+    # t_amp = 7 fF x 0.8 V / 40 uA = 140 ps
+    # A_int = 1 mS x 140 ps / 7 fF = 20
+    within \
+        value [dict get $result value]      140e-12 \
+        time  [dict get $result terms time] 140e-12 \
+        gain  [dict get $result terms gain] 20.0
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+
+test equations-6.1 {input-referred noise and its terms} -body {
+    set result [noise $tt $sizes $load]
+    # kT = 1.380649e-23 x 300 K = 4.1419e-21 J, kT/C_int = 4.1419e-21 / 7 fF = 5.9171e-7 V2
+    # pair: 5.9171e-7 x (2 x 1.0 x 0.08 / 0.8 + 0.08^2 / (2 x 0.8^2)) = 5.9171e-7 x 0.205 = 1.2130e-7 V2, 348.3 uV
+    # reset: 2 x 5.9171e-7 / 20^2 = 2.9585e-9 V2, 54.39 uV
+    # latch: 2 x 1.0 x 4.1419e-21 / 14.2 fF / 20^2 = 1.4584e-9 V2, 38.19 uV
+    # total: sqrt(1.2130e-7 + 2.9585e-9 + 1.4584e-9) = 354.6 uV
+    within \
+        pair  [dict get $result terms pair]  348.3e-6 \
+        reset [dict get $result terms reset] 54.39e-6 \
+        latch [dict get $result terms latch] 38.19e-6 \
+        total [dict get $result value]       354.6e-6
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------------------
+
+test equations-7.1 {offset of the pair and of the latch referred by the gains} -body {
+    set result [offset $tt $mismatch $sizes $load]
+    # pair: 5 mV um / sqrt(10 um x 0.15 um) = 4.082 mV
+    # latch NMOS: 5 mV um / sqrt(2 um x 0.15 um) / 20 = 9.129 mV / 20 = 0.4564 mV
+    # handover gain: 2 um x 40 uS/um x 265 ps / 14.2 fF = 1.493
+    # latch PMOS: 6 mV um / sqrt(2 um x 0.15 um) / (20 x 1.493) = 10.954 mV / 29.86 = 0.3669 mV
+    # latch: sqrt(0.4564^2 + 0.3669^2) = 0.5856 mV
+    # total: sqrt(4.082^2 + 0.5856^2) = 4.124 mV
+    within \
+        input    [dict get $result terms input]    4.082e-3 \
+        handover [dict get $result terms handover] 1.493 \
+        latch    [dict get $result terms latch]    0.5856e-3 \
+        total    [dict get $result value]          4.124e-3
+} -result {}
+
+test equations-7.2 {the handover gain of the offset is at least one} -body {
+    # With 5 uS/um in the latch NMOS the handover gain is 2 x 5 uS x 265 ps / 14.2 fF = 0.187,
+    # which counts as 1, so the PMOS term is 10.954 mV / 20 = 0.5477 mV and the latch
+    # sqrt(0.4564^2 + 0.5477^2) = 0.7130 mV
+    set weak [dict replace $tt \
+        threshold_n {0.0 0.55 6e-6  0.6 0.70 4.8e-6  1.2 0.85 3.6e-6} \
+        middle_n    {id 20e-6 gm 5e-6 cgg 1.0e-15}]
+    set result [offset $weak $mismatch $sizes $load]
+    within \
+        handover [dict get $result terms handover] 1.0 \
+        latch    [dict get $result terms latch]    0.7130e-3
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Decision time
+# ------------------------------------------------------------------------------
+
+test equations-8.1 {decision time and its terms} -body {
+    set result [decision_time $tt $sizes $load]
+    # clock, first inverter: 12.8 fF x 1.8 V / 500 uA = 46.08 ps edge, 46.08 / 2 + 50 / 2 = 48.04 ps
+    # clock, second inverter: 14 fF x 1.8 V / 800 uA = 31.5 ps edge, 31.5 / 2 + 46.08 / 2 = 38.79 ps
+    # clock: 48.04 + 38.79 = 86.83 ps
+    # handover: (14.2 + 7) fF x 0.5 V / 40 uA = 265 ps
+    # tau: 14.2 fF / (2 x 40 + 2 x 30) uS = 101.43 ps
+    # regeneration: 101.43 ps x ln(1.8 V / (2 x 20 x 1 mV)) = 101.43 x 3.8067 = 386.1 ps
+    # latch fall: 21.2 fF x 1.8 V / (4 x 40 uA) = 238.5 ps
+    # output: 7.8 fF x 1.8 V / 400 uA / 2 + 2 x 238.5 / 2 = 17.55 + 238.5 = 256.05 ps
+    # total: 86.83 + 140 + 265 + 386.1 + 256.05 = 1134.0 ps
+    within \
+        clock        [dict get $result terms clock]        86.83e-12 \
+        integration  [dict get $result terms integration]  140e-12 \
+        handover     [dict get $result terms handover]     265e-12 \
+        tau          [dict get $result terms tau]          101.43e-12 \
+        regeneration [dict get $result terms regeneration] 386.1e-12 \
+        output       [dict get $result terms output]       256.05e-12 \
+        total        [dict get $result value]              1134.0e-12
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Energy
+# ------------------------------------------------------------------------------
+
+test equations-9.1 {energy per comparison and its terms} -body {
+    set result [energy $tt $sizes $load]
+    # integration nodes: 2 x 7 fF x 1.8^2 = 45.36 fJ
+    # latch outputs: 14.2 fF x 1.8 V x (1.8 + 0.5) V = 58.79 fJ
+    # output with its load: 7.8 fF x 1.8^2 = 25.27 fJ
+    # clock: (5 + 12.8 + 14) fF x 1.8^2 = 103.03 fJ
+    # overlap: clock_bar rises in 12.8 fF x 1.8 / 400 uA = 57.6 ps, clock_internal falls in
+    #   14 fF x 1.8 / 1 mA = 25.2 ps, window (1.8 - 0.5 - 0.55) / 1.8 = 0.4167,
+    #   1.8 V x (2 x 500 uA / 4) x 0.4167 x 25.2 ps = 4.725 fJ
+    # refill: 0.9 - V - (0.5 + 0.25 V) = 0 gives V = 0.32 V, gate 10 x 1 = 10 fF, tail node
+    #   2 x 10 x 0.5 + 2 x 0.5 = 11 fF, 1.8 x (2 x 10 x 0.58 + (11 + 20) x 0.32) fF V = 38.74 fJ
+    # total: 45.36 + 58.79 + 25.27 + 103.03 + 4.725 + 38.74 = 275.9 fJ
+    within \
+        integration [dict get $result terms integration] 45.36e-15 \
+        latch       [dict get $result terms latch]       58.79e-15 \
+        output      [dict get $result terms output]      25.27e-15 \
+        clock       [dict get $result terms clock]       103.03e-15 \
+        overlap     [dict get $result terms overlap]     4.725e-15 \
+        refill      [dict get $result terms refill]      38.74e-15 \
+        total       [dict get $result value]             275.9e-15
+} -result {}
+
+test equations-9.2 {the reset overlap is zero when the thresholds fill the supply} -body {
+    # A PMOS threshold of 1.42 - 0.1 x drop gives drop = 1.291 V, and 1.8 - 1.291 - 0.55 is below zero
+    set high [dict replace $tt threshold_p {0.2 1.40 0.0  1.2 1.30 60e-6  1.6 1.26 84e-6}]
+    dict get [energy $high $sizes $load] terms overlap
+} -result 0.0
+
+# ------------------------------------------------------------------------------
+# Kickback
+# ------------------------------------------------------------------------------
+
+test equations-10.1 {kickback takes the lesser of the current and charge limits} -body {
+    # overlap 10 um x 0.2 fF = 2 fF, gate 10 um x 1 fF = 10 fF
+    # current limit: 1 kOhm x 2 fF x 1.8 V / (2 x 386.1 ps) = 4.662 mV
+    # charge limit: 2 / (2 + 10) x 0.9 V = 150 mV
+    # With a gate of 100 fF/um the charge limit is 2 / (2 + 1000) x 0.9 V = 1.796 mV
+    set heavy [dict replace $tt input_gate {0.15 100e-15}]
+    set light [kickback $tt $sizes $load]
+    set loaded [kickback $heavy $sizes $load]
+    within \
+        current_limit [dict get $light terms current_limited] 4.662e-3 \
+        charge_limit  [dict get $light terms charge_limited]  150e-3 \
+        light         [dict get $light value]                 4.662e-3 \
+        heavy         [dict get $loaded value]                1.796e-3
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Missing quantities
+# ------------------------------------------------------------------------------
+
+test equations-11.1 {each quantity of a corner missing fails with a one-line error} -body {
+    set result {}
+    foreach name {
+        vdd temp input_cm input input_gate overlap_n overlap_p tail threshold_n
+        threshold_p middle_n middle_p on_n on_p drain_n_1 drain_n_2 drain_p_1
+        drain_p_2 gamma
+    } {
+        set lacking [dict replace $quantities tt [dict remove $tt $name]]
+        foreach problem [refusal {figures $lacking $sizes $load} $name] {
+            lappend result "$name: $problem"
+        }
+    }
+    set result
+} -result {}
+
+test equations-11.2 {a missing Pelgrom coefficient fails with a one-line error} -body {
+    concat \
+        [refusal {figures [dict replace $quantities mismatch {avt_p 6e-3}] $sizes $load} avt_n] \
+        [refusal {figures [dict replace $quantities mismatch {avt_n 5e-3}] $sizes $load} avt_p]
+} -result {}
+
+test equations-11.3 {an input length without device data fails} -body {
+    refusal {operating_point $tt [dict replace $sizes input {w 10.00 l 0.20 nf 2}]} {0.20}
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Worst corner
+# ------------------------------------------------------------------------------
+
+test equations-12.1 {worst picks the greatest of each row over the corners} -body {
+    # Worst in the middle (ss_cold) and last (ff_hot) of the corners, and the
+    # energy from tt although ff_hot draws more
+    set figures [corner_figures {
+        decision_time  {300e-12  500e-12  200e-12}
+        input_noise    {0.50e-3  0.40e-3  0.60e-3}
+        offset_sigma   {4.0e-3   4.2e-3   4.1e-3}
+        kickback       {3e-3     2e-3     4e-3}
+        energy         {200e-15  180e-15  220e-15}
+    }]
+    set picked [worst $figures]
+    lmap row {decision_time input_noise offset_sigma kickback energy} {
+        list $row [dict get $picked $row corner] [expr {double([dict get $picked $row value])}]
+    }
+} -result {{decision_time ss_cold 5e-10} {input_noise ff_hot 0.0006} {offset_sigma ss_cold 0.0042}\
+    {kickback ff_hot 0.004} {energy tt 2e-13}}
+
+test equations-12.2 {worst picks tt when the first corner is the worst} -body {
+    set figures [corner_figures {
+        decision_time  {600e-12  500e-12  200e-12}
+        input_noise    {0.70e-3  0.40e-3  0.60e-3}
+        offset_sigma   {5.0e-3   4.2e-3   4.1e-3}
+        kickback       {6e-3     2e-3     4e-3}
+        energy         {200e-15  180e-15  220e-15}
+    }]
+    set picked [worst $figures]
+    lmap row {decision_time input_noise offset_sigma kickback} {
+        list $row [dict get $picked $row corner] [expr {double([dict get $picked $row value])}]
+    }
+} -result {{decision_time tt 6e-10} {input_noise tt 0.0007} {offset_sigma tt 0.005} {kickback tt 0.006}}
+
+# ------------------------------------------------------------------------------
+# Score
+# ------------------------------------------------------------------------------
+
+# A worst dict whose rows are the given multiples of their design points
+proc worst_at {decision energy offset} {
+    set point $::compsize::strongarm::design_point
+    set result [dict create]
+    foreach row {decision_time energy offset_sigma input_noise} factor [list $decision $energy $offset 0.5] {
+        dict set result $row [dict create value [expr {$factor * [dict get $point $row]}] corner tt]
+    }
+    return $result
+}
+
+proc key_text {key} {
+    return [lmap value $key {format %.4f $value}]
+}
+
+test equations-13.1 {score takes the largest excess, whichever row has it} -body {
+    # Excesses 0.2, 0.05, 0.1 and 0.1, 0.05, 0.2: largest 0.2, sum 0.35 either way
+    list [key_text [score [worst_at 1.2 1.05 1.1]]] [key_text [score [worst_at 1.1 1.05 1.2]]]
+} -result {{0.2000 0.3500} {0.2000 0.3500}}
+
+test equations-13.2 {score counts a row under its design point as no excess} -body {
+    # Excesses -0.1, 0.3, 0.1 count as 0, 0.3, 0.1; a design met everywhere scores zero
+    list [key_text [score [worst_at 0.9 1.3 1.1]]] [key_text [score [worst_at 0.8 0.9 0.95]]]
+} -result {{0.3000 0.4000} {0.0000 0.0000}}
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+# Runs the search over the given input widths with every other candidate
+# list cut to one entry, and puts the candidate lists back afterwards
+proc search {widths {lengths 0.15} {quantities {}}} {
+    if {$quantities eq {}} {
+        set quantities $::quantities
+    }
+    set names {input_lengths input_widths tail_widths latch_widths reset_latch_widths}
+    foreach name $names {
+        set saved($name) [set ::compsize::strongarm::$name]
+    }
+    set ::compsize::strongarm::input_lengths      $lengths
+    set ::compsize::strongarm::input_widths       $widths
+    set ::compsize::strongarm::tail_widths        {2}
+    set ::compsize::strongarm::latch_widths       {2}
+    set ::compsize::strongarm::reset_latch_widths {1.0}
+    try {
+        return [size $::kit $quantities [dict create load $::load clock_edge 50e-12]]
+    } finally {
+        foreach name $names {
+            set ::compsize::strongarm::$name $saved($name)
+        }
+    }
+}
+
+# Figures made up for each input width, as multiples of the design points
+# of decision time, energy and offset, in place of the equations' figures
+proc search_with {designed widths} {
+    set ::designed $designed
+    rename ::compsize::strongarm::figures ::compsize::strongarm::figures_of_equations
+    proc ::compsize::strongarm::figures {quantities sizes load {clock_edge 50e-12}} {
+        lassign [dict get $::designed [format %g [dict get $sizes input w]]] decision energy offset
+        set point $::compsize::strongarm::design_point
+        return [corner_figures [dict create \
+            decision_time [lrepeat 3 [expr {$decision * [dict get $point decision_time]}]] \
+            energy        [lrepeat 3 [expr {$energy * [dict get $point energy]}]] \
+            offset_sigma  [lrepeat 3 [expr {$offset * [dict get $point offset_sigma]}]] \
+            input_noise   [lrepeat 3 [expr {0.5 * [dict get $point input_noise]}]] \
+            kickback      [lrepeat 3 1e-3]]]
+    }
+    try {
+        set best [search $widths]
+        return [list [format %g [dict get $best sizes input w]] [dict get $best misses]]
+    } finally {
+        rename ::compsize::strongarm::figures {}
+        rename ::compsize::strongarm::figures_of_equations ::compsize::strongarm::figures
+    }
+}
+
+test equations-14.1 {the search picks the least largest excess in either order} -body {
+    # 6 um: excesses 0.3, 0, 0 (largest 0.3); 12 um: 0.2, 0.2, 0.2 (largest 0.2, larger sum)
+    set designed {6 {1.3 1.0 1.0} 12 {1.2 1.2 1.2}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{12 {decision_time energy offset_sigma}} {12 {decision_time energy offset_sigma}}}
+
+test equations-14.2 {the search picks the narrower pair when it scores less} -body {
+    # 6 um: excesses 0.1, 0, 0 (largest 0.1); 12 um: 0, 0, 0.3 (largest 0.3)
+    set designed {6 {1.1 1.0 1.0} 12 {1.0 1.0 1.3}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{6 decision_time} {6 decision_time}}
+
+test equations-14.3 {the search breaks a tie of the largest excess by the least sum} -body {
+    # 6 um: 0.2, 0.2, 0 (sum 0.4); 12 um: 0.2, 0, 0 (sum 0.2)
+    set designed {6 {1.2 1.2 1.0} 12 {1.2 1.0 1.0}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{12 decision_time} {12 decision_time}}
+
+test equations-14.4 {the search on the equations' own figures picks the least score} -body {
+    set first [search {6 12}]
+    set second [search {12 6}]
+    set keys [lmap width {6 12} {
+        set candidate [dict create \
+            input             [device $kit $width 0.15 1] \
+            tail              [device $kit 2 0.15 1] \
+            latch_n           [device $kit 2 0.15 1] \
+            latch_p           [device $kit 2 0.15 1] \
+            reset_integration [device $kit $::compsize::strongarm::reset_integration_width 0.15 0] \
+            reset_latch       [device $kit 1.0 0.15 0]]
+        set candidate [buffers $kit $quantities $candidate $load]
+        score [worst [figures $quantities $candidate $load]]
+    }]
+    set least [expr {[lindex $keys 0 0] < [lindex $keys 1 0] ? 6 : 12}]
+    list [expr {[lindex $keys 0 0] != [lindex $keys 1 0]}] \
+        [expr {[format %g [dict get $first sizes input w]] == $least}] \
+        [expr {[format %g [dict get $second sizes input w]] == $least}]
+} -result {1 1 1}
+
+test equations-14.5 {the search names a quantity missing at one corner} -body {
+    set lacking [dict replace $quantities ff_hot [dict remove [dict get $quantities ff_hot] gamma]]
+    refusal {search {6 12} 0.15 $lacking} gamma
+} -result {}
+
+test equations-14.6 {the search fails when one candidate length has no device data} -body {
+    refusal {search {6 12} {0.15 0.30}} {0.30}
+} -result {}
+
+cleanupTests

@@ -1,0 +1,38 @@
+# compsize
+
+compsize sizes the clocked comparators inside SAR ADCs. It reads a target, derives device sizes from design equations written as Tcl procedures, writes the sized cell as an xschem schematic and symbol, writes ngspice benches, runs them, and reports the predicted figures against the simulated ones. A Magic generator draws the sized cell for layout. The first cell is strongarm_sky130, a StrongARM latch with its own clock buffer and output inverters on SKY130.
+
+## 1. Getting started
+
+A designer on a fresh machine runs two commands from the project's root.
+
+| Command | What it does |
+| --- | --- |
+| `make` | Sizes the default target `targets/strongarm_sky130.tcl`, writes the schematic, symbol and benches, saves them into `design/` and `benches/`, simulates the benches on the schematic at every corner and prints a table of predicted against simulated figures. |
+| `make test` | Runs every test suite. The last line reads `N passed, N failed`. |
+
+Other targets are `make views` (every generated view, into `build/` only), `make layout` (the GDS in `build/layout/`) and `make signoff`.
+
+## 2. Tools
+
+The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## 3. Layout of the repository
+
+The folders follow the data flow from target to signed-off cell.
+
+| Path | Contents |
+| --- | --- |
+| `bin/compsize` | Entry point of the tool |
+| `lib/compsize/` | The Tcl package, one file per step |
+| `intent/` | Topologies with their sizing equations |
+| `kits/sky130/` | Device names, model sections, corners and grid of the kit |
+| `targets/` | One target per cell |
+| `design/CELL/` | Generated sizes, schematic and symbol |
+| `benches/CELL/` | Generated ngspice benches |
+| `layout/sky130/` | Magic layout generators |
+| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `tests/` | Test suites, `cases/`, `fixtures/`, `faults/` and `misses` |
+| `doc/` | Design review and notes |
+
+Generated files carry their generator and the command that remakes them in their first line. GDS, waveforms and extraction results stay in `build/` and are never committed.
