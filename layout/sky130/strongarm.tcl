@@ -87,8 +87,7 @@ namespace eval ::strongarm {
             [expr {$x + $half_width}] [expr {$y + $half_height}]
     }
 
-    # Via1 with metal1 grown along y and metal2 grown along x, which suits a
-    # vertical strip meeting a horizontal track.
+    # Via1 for a vertical strip under a horizontal track
     proc via1 {x y} {
         centered m1 $x $y 0.13 0.16
         centered m2 $x $y 0.16 0.14
@@ -136,9 +135,8 @@ namespace eval ::strongarm {
         via2 $x $y2
     }
 
-    # Tap strip: diffusion and li as wide as one contact, with metal1 over
-    # mcon. Contacts keep clear of the junctions at the given positions,
-    # where crossing strips would otherwise merge them into odd shapes.
+    # Contacts stop short of the junctions, where crossing strips would
+    # merge them into shapes that DRC refuses.
     proc tap_strip {kind x1 y1 x2 y2 {junctions {}}} {
         variable rule
         set horizontal [expr {abs($x2 - $x1) > abs($y2 - $y1)}]
@@ -149,20 +147,20 @@ namespace eval ::strongarm {
             set diffusion nsd
             set contact nsc
         }
-        set h $rule(ring_half)
-        set m $rule(ring_metal)
+        set tap $rule(ring_half)
+        set metal $rule(ring_metal)
         if {$horizontal} {
             set y [expr {($y1 + $y2) / 2.0}]
             set ends [lsort -real [concat $x1 $x2 $junctions]]
-            rect $diffusion $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-            rect li $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-            rect m1 $x1 [expr {$y - $m}] $x2 [expr {$y + $m}]
+            rect $diffusion $x1 [expr {$y - $tap}] $x2 [expr {$y + $tap}]
+            rect li $x1 [expr {$y - $tap}] $x2 [expr {$y + $tap}]
+            rect m1 $x1 [expr {$y - $metal}] $x2 [expr {$y + $metal}]
         } else {
             set x [expr {($x1 + $x2) / 2.0}]
             set ends [lsort -real [concat $y1 $y2 $junctions]]
-            rect $diffusion [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-            rect li [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-            rect m1 [expr {$x - $m}] $y1 [expr {$x + $m}] $y2
+            rect $diffusion [expr {$x - $tap}] $y1 [expr {$x + $tap}] $y2
+            rect li [expr {$x - $tap}] $y1 [expr {$x + $tap}] $y2
+            rect m1 [expr {$x - $metal}] $y1 [expr {$x + $metal}] $y2
         }
         foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] {
             set a [expr {$a + 0.35}]
@@ -172,9 +170,9 @@ namespace eval ::strongarm {
             }
             foreach layer [list $contact mcon] {
                 if {$horizontal} {
-                    rect $layer $a [expr {$y - $h}] $b [expr {$y + $h}]
+                    rect $layer $a [expr {$y - $tap}] $b [expr {$y + $tap}]
                 } else {
-                    rect $layer [expr {$x - $h}] $a [expr {$x + $h}] $b
+                    rect $layer [expr {$x - $tap}] $a [expr {$x + $tap}] $b
                 }
             }
         }
@@ -182,11 +180,11 @@ namespace eval ::strongarm {
 
     proc tap_ring {kind x1 y1 x2 y2 {side_junctions {}}} {
         variable rule
-        set h $rule(ring_half)
-        tap_strip $kind [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y1
-        tap_strip $kind [expr {$x1 - $h}] $y2 [expr {$x2 + $h}] $y2
-        tap_strip $kind $x1 [expr {$y1 - $h}] $x1 [expr {$y2 + $h}] $side_junctions
-        tap_strip $kind $x2 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}] $side_junctions
+        set tap $rule(ring_half)
+        tap_strip $kind [expr {$x1 - $tap}] $y1 [expr {$x2 + $tap}] $y1
+        tap_strip $kind [expr {$x1 - $tap}] $y2 [expr {$x2 + $tap}] $y2
+        tap_strip $kind $x1 [expr {$y1 - $tap}] $x1 [expr {$y2 + $tap}] $side_junctions
+        tap_strip $kind $x2 [expr {$y1 - $tap}] $x2 [expr {$y2 + $tap}] $side_junctions
     }
 
     proc pin {name layer x y} {
@@ -234,12 +232,17 @@ namespace eval ::strongarm {
         return $found
     }
 
-    # Draws one device with the kit's generator into its own cell, with no
-    # gate contacts and no guard ring, and returns its strips and fingers.
-    # min_allc is set to 0 because the generator would otherwise alternate
-    # gate contacts on short fingers; the gate bars are drawn in the top cell.
+    # The kit's generator draws the device into its own cell, without gate
+    # contacts or guard ring. min_allc is set to 0 because the generator
+    # would otherwise alternate gate contacts on short fingers. A finger is
+    # centred on the origin, so its width must be a whole number of 0.01 um
+    # for both edges to lie on the 0.005 um grid.
     proc draw_device {name kind finger_width length fingers} {
-        set finger_width [expr {round($finger_width / 0.01) * 0.01}]
+        set steps [expr {round($finger_width / 0.01)}]
+        if {abs($finger_width - $steps * 0.01) > 1e-6} {
+            fail "$name: finger width [format %.4f $finger_width] um is not a multiple of 0.01 um"
+        }
+        set finger_width [expr {$steps * 0.01}]
         if {$finger_width < 0.42} {
             fail "$name: finger width [format %.3f $finger_width] um is under the 0.42 um minimum"
         }
@@ -297,8 +300,7 @@ namespace eval ::strongarm {
         return [dict create cell $name strips $strips gates $gates half $half reach $reach]
     }
 
-    # A device of one role of sizes.tcl, drawn as one cell with all its
-    # fingers
+    # Device of one role
     proc role_device {name role kind size} {
         variable cell
         variable device
@@ -394,33 +396,32 @@ namespace eval ::strongarm {
             ($rule(level_first) + ($level - 1) * $rule(level_pitch))}]
     }
 
-    # Connects the strips of one net to a metal2 track at height y, running
-    # the track out to the reach points, and extends the strips in metal1
-    # where the track lies beyond the diffusion.
+    # Strips of one net to a metal2 track at height y, which runs out to the
+    # reach points. Strips are drawn on where the track lies beyond them.
     proc track {key nets net y reach} {
         variable placed
         variable rule
         set record [dict get $placed $key]
         set low [expr {[dict get $record y] - [dict get $record half]}]
         set high [expr {[dict get $record y] + [dict get $record half]}]
-        set xs $reach
+        set points $reach
         foreach x [strips_of $key] strip_net $nets {
             if {$strip_net ne $net} {
                 continue
             }
-            lappend xs $x
+            lappend points $x
             rect m1 [expr {$x - $rule(strip_half)}] [expr {min($low, $y - 0.16)}] \
                 [expr {$x + $rule(strip_half)}] [expr {max($high, $y + 0.16)}]
             via1 $x $y
         }
-        if {[llength $xs] == 0} {
+        if {[llength $points] == 0} {
             fail "$key: no strip or reach point for $net"
         }
-        set xs [lsort -real $xs]
-        segment [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y
+        set points [lsort -real $points]
+        segment [expr {[lindex $points 0] - 0.2}] [expr {[lindex $points end] + 0.2}] $y
     }
 
-    # Full-width supply track, tied to the ring sides at x and -x
+    # Supply track to both ring sides
     proc supply_track {y x} {
         segment [expr {-$x - 0.2}] [expr {$x + 0.2}] $y
         via1 [expr {-$x}] $y
@@ -432,8 +433,7 @@ namespace eval ::strongarm {
         return [expr {([lindex $gates $first 0] + [lindex $gates $last 1]) / 2.0}]
     }
 
-    # Poly bar over a group of fingers with one gate contact at x; returns
-    # the contact's position.
+    # Poly bar with one gate contact
     proc bar {key first last x {with_via 1} {edge ""} {side ""}} {
         variable placed
         variable rule
@@ -471,8 +471,7 @@ namespace eval ::strongarm {
         return [bar $key 0 $last [centre_of $key 0 $last] 1 $edge $side]
     }
 
-    # Depth on the track side: diffusion with its poly end, or the metal of
-    # the deepest track
+    # Depth on the track side
     proc zone_depth {names levels} {
         variable rule
         set depth [expr {$rule(level_first) + ($levels - 1) * $rule(level_pitch) + 0.16}]
@@ -492,6 +491,8 @@ proc ::strongarm::read_sizes {} {
     lappend ::auto_path [file normalize lib]
     package require compsize
     set size [dict get [::compsize::sizes::read $sizes] size]
+
+    # Finger counts
     dict for {role entry} $size {
         set fingers [dict get $entry nf]
         if {$fingers < 1 || $fingers != int($fingers)} {
@@ -540,16 +541,14 @@ proc ::strongarm::plan_columns {} {
     variable device
     variable column
 
-    # Input pair: the dummies one diffusion spacing beyond the last strip,
-    # then the INP and INN lanes and the tail lanes
+    # Input pair
     set column(dummy) [expr {[lindex [dict get $device input_row strips] end] + 0.145 + \
         $rule(diffusion_gap) + 0.145 - [lindex [dict get $device input_dummy strips] 0]}]
     set column(gate_lane) $rule(gate_lane)
     set column(tail_lane) [expr {$column(gate_lane) + 2 * $rule(lane_half)}]
 
-    # Latch rows. The axis lane is widened where the latch bridge needs the
-    # room, or where the integration lane would come within one lane of the
-    # tail lane.
+    # Latch rows. The axis lane widens where the latch bridge needs room or
+    # the integration lane would come within a lane of the tail lane.
     set latch_half [reach latch_n latch_p]
     set reset_room [expr {2 * [reach reset_latch] + $rule(device_gap) + 2 * [reach reset_int]}]
     set axis_half [expr {max($rule(lane_half), \
@@ -581,8 +580,7 @@ proc ::strongarm::plan_columns {} {
     set column(nring) [expr {$column(pring) - $rule(ring_to_ring)}]
 }
 
-# Rows are placed from the bottom up, each as close as its tracks, bars and
-# the tap rings between them allow.
+# Rows from the bottom up
 proc ::strongarm::plan_rows {} {
     variable rule
     variable column
@@ -646,9 +644,9 @@ proc ::strongarm::plan_rows {} {
     set height(top) [expr {$height(pring_top) + $rule(ring_metal) + 0.4}]
 }
 
-# One p-tap ring round the whole cell, cut by two p-tap strips into a ring
-# round the NMOS core and one round the clock buffer NMOS, and an n-tap ring
-# round the PMOS in the one n-well.
+# The p-tap ring round the cell is cut by two p-tap strips into closed rings
+# round the NMOS core and the clock buffer NMOS. The n-tap ring closes round
+# all PMOS in the one n-well.
 proc ::strongarm::draw_rings {} {
     variable rule
     variable column
@@ -701,13 +699,11 @@ proc ::strongarm::draw_input_pair {fingers} {
         dict set quad_nets $key $nets
     }
 
-    # Drain tracks. The gate tracks end at the INP and INN lanes or the
-    # outer gate contacts. Both drain tracks of a row run over the whole pair
-    # and as far as the gate tracks, even in the upper row where each half
-    # could stop at the axis. The upper row puts its tracks in the opposite
-    # order, so that each integration node has one track next to the gate
-    # channel and one further away, and each runs beside INP and INN for the
-    # same length.
+    # Drain tracks run over the whole pair and as far as the gate tracks,
+    # even in the upper row where each half could stop at the axis, and the
+    # upper row has them in the opposite order. Each integration node then
+    # has one track beside the gate channel and one further off, and runs
+    # beside INP and INN for the same length.
     set x_end $column(gate_lane)
     foreach key {lower upper} {
         foreach {first final} [list 0 [expr {$half_fingers - 1}] $half_fingers $last] {
@@ -758,15 +754,14 @@ proc ::strongarm::draw_input_pair {fingers} {
             [centre_of $key $half_fingers $last]]
     }
 
-    # Gate tracks: INP runs on the upper track left of the axis and on the
-    # lower one right of it, INN the other way. INP crosses at the axis by
-    # a metal3 bridge, INN by a metal2 jog.
+    # Gate tracks. INP runs on the upper track left of the axis and on the
+    # lower one right of it, INN the other way round.
     lassign [dict get $gate_pads lower left] x_inn_low y_low
     lassign [dict get $gate_pads lower right] x_inp_low -
     lassign [dict get $gate_pads upper left] x_inp_high y_high
     lassign [dict get $gate_pads upper right] x_inn_high -
     if {min(-$x_inn_low, $x_inp_low, -$x_inp_high, $x_inn_high) < 0.475} {
-        fail "size(input): nf $fingers leaves the gate contacts too close to the axis for the INP and INN crossing (nf 4 or more is needed)"
+        fail "size(input): nf $fingers leaves the gate contacts too close to the axis for the INP and INN crossing; nf 4 or more leaves room"
     }
     set bridge $rule(gate_bridge)
     segment -$x_end [expr {max($x_inp_high + 0.16, -$bridge + 0.185)}] $y_high
@@ -877,12 +872,12 @@ proc ::strongarm::draw_latch_channel {} {
     set reach_low [expr {$column(output) + 0.245}]
     set reach_high [expr {$column(latch) + 0.245}]
     set bridge $rule(latch_bridge)
-    set h $rule(m4_half)
-    rect m4 -$reach_low [expr {$low - $h}] 0.2 [expr {$low + $h}]
-    rect m4 -0.2 [expr {$low - $h}] 0.2 [expr {$high + $h}]
-    rect m4 -0.2 [expr {$high - $h}] $reach_high [expr {$high + $h}]
-    rect m4 -$reach_high [expr {$high - $h}] [expr {-$bridge + 0.17}] [expr {$high + $h}]
-    rect m4 [expr {$bridge - 0.17}] [expr {$low - $h}] $reach_low [expr {$low + $h}]
+    set width $rule(m4_half)
+    rect m4 -$reach_low [expr {$low - $width}] 0.2 [expr {$low + $width}]
+    rect m4 -0.2 [expr {$low - $width}] 0.2 [expr {$high + $width}]
+    rect m4 -0.2 [expr {$high - $width}] $reach_high [expr {$high + $width}]
+    rect m4 -$reach_high [expr {$high - $width}] [expr {-$bridge + 0.17}] [expr {$high + $width}]
+    rect m4 [expr {$bridge - 0.17}] [expr {$low - $width}] $reach_low [expr {$low + $width}]
     via3 -$bridge $high
     via3 $bridge $low
     rect m3 [expr {-$bridge - 0.2}] [expr {$low - 0.2}] [expr {-$bridge + 0.2}] [expr {$high + 0.19}]
@@ -930,9 +925,9 @@ proc ::strongarm::draw_clock_track {} {
         via3 $x $y 1
     }
     set reach [expr {$column(reset_int) + 0.245}]
-    set h $rule(m4_half)
+    set width $rule(m4_half)
     foreach y [list $height(clock_track) $screen] {
-        rect m4 -$reach [expr {$y - $h}] $reach [expr {$y + $h}]
+        rect m4 -$reach [expr {$y - $width}] $reach [expr {$y + $width}]
     }
 }
 
@@ -993,11 +988,10 @@ proc ::strongarm::draw_clock_buffer {} {
     }
 }
 
-# clock_internal comes down the axis in metal3 to the clock track, leaves it
-# at the two reset_latch columns in metal3, over the reset switches and
-# through the latch channel, and continues in metal4 over the input pair to
-# a metal2 bar under the tail gate. The bar is kept off metal4, where it
-# would face the jog of latch_p.
+# clock_internal drops at both reset_latch columns, in metal3 through the
+# latch channel and in metal4 over the input pair, to a bar under the tail
+# gate. The bar is in metal2 because in metal4 it would face the jog of
+# latch_p.
 proc ::strongarm::draw_clock_drop {} {
     variable rule
     variable column
@@ -1032,6 +1026,7 @@ proc ::strongarm::build {} {
     variable column
     variable height
 
+    # Inputs and output folder
     if {abs([cif scale out] - $unit) > 1e-6} {
         fail "Magic's internal unit is [cif scale out] um, not $unit um"
     }
@@ -1051,6 +1046,7 @@ proc ::strongarm::build {} {
     load $cell
     snap internal
 
+    # Floorplan and routing
     plan_columns
     plan_rows
     draw_rings
@@ -1071,6 +1067,7 @@ proc ::strongarm::build {} {
     pin OUTN m3 $column(output_lane) $height(output_pin)
     pin CLK  m3 $column(clock_pin) $height(clock_pin)
 
+    # Output
     save $cell
     gds write $out
     select top cell
