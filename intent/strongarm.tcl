@@ -3,9 +3,19 @@
 # ==============================================================================
 
 namespace eval ::compsize::strongarm {
-    variable boltzmann  1.380649e-23
-    variable test_input 1e-3
-    variable source_resistance 1e3
+    variable boltzmann          1.380649e-23
+    variable test_input         1e-3
+    variable source_resistance  1e3
+
+    # Wiring of the drawn cell in F, added to each node's device capacitance.
+    # These are the layout's targets, which its extraction must not exceed.
+    variable wiring {
+        integration     1.5e-15
+        latch           1.5e-15
+        clock_bar       1.0e-15
+        clock_internal  3.0e-15
+        output          1.5e-15
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -37,10 +47,6 @@ proc ::compsize::strongarm::width {sizes role} {
 proc ::compsize::strongarm::drain_per_width {quantities type nf} {
     set key drain_${type}_[expr {$nf > 1 ? 2 : 1}]
     return [expr {[dict get $quantities $key] * 1e6}]
-}
-
-proc ::compsize::strongarm::gate_per_width {quantities name} {
-    return [expr {[dict get $quantities $name cgg] * 1e6}]
 }
 
 proc ::compsize::strongarm::kelvin {quantities} {
@@ -147,14 +153,15 @@ proc ::compsize::strongarm::latch_transconductance {quantities type} {
 # ------------------------------------------------------------------------------
 
 proc ::compsize::strongarm::capacitances {quantities sizes load} {
+    variable wiring
     set drain_n(input)     [expr {[width $sizes input] * [drain_per_width $quantities n [dict get $sizes input nf]]}]
     foreach {role type} {latch_n n latch_p p reset_integration p reset_latch p
                          clock_first_n n clock_first_p p clock_second_n n clock_second_p p
                          output_n n output_p p tail n} {
         set drain($role) [expr {[width $sizes $role] * [drain_per_width $quantities $type [dict get $sizes $role nf]]}]
     }
-    set gate_n [gate_per_width $quantities on_n]
-    set gate_p [gate_per_width $quantities on_p]
+    set gate_n [expr {[dict get $quantities gate_swing_n] * 1e6}]
+    set gate_p [expr {[dict get $quantities gate_swing_p] * 1e6}]
 
     # Integration node: pair drain, latch NMOS source, reset drain
     set integration [expr {$drain_n(input) + $drain(latch_n) + $drain(reset_integration)}]
@@ -178,8 +185,12 @@ proc ::compsize::strongarm::capacitances {quantities sizes load} {
 
     # Output with its load
     set output [expr {$drain(output_n) + $drain(output_p) + $load}]
-    return [dict create integration $integration latch $latch pin $pin \
+    set nodes [dict create integration $integration latch $latch pin $pin \
         clock_bar $clock_bar clock_internal $clock_internal output $output]
+    dict for {node capacitance} $wiring {
+        dict set nodes $node [expr {[dict get $nodes $node] + $capacitance}]
+    }
+    return $nodes
 }
 
 # ------------------------------------------------------------------------------
@@ -227,11 +238,11 @@ proc ::compsize::strongarm::noise {quantities sizes load} {
 # Offset
 # ------------------------------------------------------------------------------
 
-# The latch NMOS mismatch acts once integration ends, so it is divided by the
-# integration gain. The latch PMOS joins only after the outputs have fallen
-# by its threshold, so its mismatch is further divided by the gain of that
-# handover, the latch NMOS transconductance times the handover time over the
-# latch output capacitance.
+# The latch NMOS mismatch shifts the end of integration, so it is divided by
+# the integration gain. The latch PMOS joins only after the outputs have
+# fallen by its threshold, so its mismatch is further divided by the gain of
+# that handover, the latch NMOS transconductance times the handover time over
+# the latch output capacitance.
 proc ::compsize::strongarm::offset {quantities mismatch sizes load} {
     set gain [dict get [integration $quantities $sizes $load] terms gain]
     set timing [dict get [decision_time $quantities $sizes $load] terms]
@@ -396,7 +407,9 @@ namespace eval ::compsize::strongarm {
     variable output_share 40e-12
 
     # Candidate sizes in um. The tail stays at or under 4 um because it sets
-    # the ff_hot current, which the noise row must hold down.
+    # the ff_hot current, which the noise row must hold down. The input pair
+    # has at least four fingers, so that the cross-quad's gate contacts stay
+    # clear of the axis where INP and INN cross.
     variable input_lengths {0.15 0.18 0.20 0.25 0.30}
     variable input_widths  {4 6 8 10 12 14 16 20}
     variable tail_widths   {2 3 4}
@@ -413,10 +426,10 @@ namespace eval ::compsize::strongarm {
 # The smallest finger count, even where asked, that keeps each finger at or
 # under the limit. The width is then rounded up so that every finger lies on
 # the kit's grid, and to at least the kit's minimum finger.
-proc ::compsize::strongarm::device {kit width length even} {
+proc ::compsize::strongarm::device {kit width length even {least 1}} {
     variable finger_limit
-    set grid [dict get $kit grid]
-    set count [expr {$even ? 2 : 1}]
+    set grid [dict get $kit finger_grid]
+    set count [expr {$even ? max(2, $least + $least % 2) : $least}]
     while {double($width) / $count > $finger_limit + 1e-9} {
         incr count [expr {$even ? 2 : 1}]
     }
@@ -516,10 +529,12 @@ proc ::compsize::strongarm::worst {figures} {
 # Search
 # ------------------------------------------------------------------------------
 
-# Every candidate pair, tail and latch is scored by the largest relative
-# excess of its predicted decision time, energy and offset over their design
-# points, and the least wins, so that no row is traded away for another. Noise is predicted and reported but not yet
-# sized for, because it needs capacitance that the cell does not have yet.
+# Every candidate pair, tail and latch is scored by the largest share of
+# the room between design point and limit that its predicted decision time,
+# energy or offset uses up, and the least wins. A share of 0 meets the design
+# point and a share of 1 sits on the limit, so no row is traded away for
+# another. Noise is predicted and reported but not yet sized for, because it
+# needs capacitance that the cell does not have yet.
 proc ::compsize::strongarm::size {kit quantities target} {
     variable design_point
     variable input_lengths
@@ -540,7 +555,7 @@ proc ::compsize::strongarm::size {kit quantities target} {
                 foreach latch_width $latch_widths {
                   foreach reset_latch_width $reset_latch_widths {
                     set sizes [dict create]
-                    dict set sizes input [device $kit $input_width $input_length 1]
+                    dict set sizes input [device $kit $input_width $input_length 1 4]
                     dict set sizes tail [device $kit $tail_width $length 1]
                     dict set sizes latch_n [device $kit $latch_width $length 1]
                     dict set sizes latch_p [device $kit $latch_width $length 1]
@@ -549,7 +564,7 @@ proc ::compsize::strongarm::size {kit quantities target} {
                     set sizes [buffers $kit $quantities $sizes $load]
                     set worst [worst [figures $quantities $sizes $load $clock_edge]]
                     incr evaluated
-                    set key [score $worst]
+                    set key [score $worst $target]
                     if {$best_key eq {} || [lindex $key 0] < [lindex $best_key 0]
                         || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
                         set best_key $key
@@ -574,22 +589,21 @@ proc ::compsize::strongarm::size {kit quantities target} {
     return $best
 }
 
-# Sort key of a candidate: its largest relative excess over the design
-# points of decision time, energy and offset, then the sum of the three
-proc ::compsize::strongarm::score {worst} {
+# Sort key of a candidate: the largest share of room used, then the sum of
+# the three shares
+proc ::compsize::strongarm::score {worst target} {
     variable design_point
     set largest 0.0
     set sum 0.0
     foreach row {decision_time energy offset_sigma} {
-        set excess [expr {max(0.0, [dict get $worst $row value] / [dict get $design_point $row] - 1.0)}]
-        set largest [expr {max($largest, $excess)}]
-        set sum [expr {$sum + $excess}]
+        set aim [dict get $design_point $row]
+        set room [expr {[dict get $target $row] - $aim}]
+        if {$room <= 0} {
+            ::compsize::fail "the $row limit of the target lies at or under its design point"
+        }
+        set share [expr {max(0.0, ([dict get $worst $row value] - $aim) / $room)}]
+        set largest [expr {max($largest, $share)}]
+        set sum [expr {$sum + $share}]
     }
     return [list $largest $sum]
-}
-
-# Decision time at ss_cold with the tail width halved
-proc ::compsize::strongarm::half_tail {kit quantities sizes load} {
-    dict set sizes tail w [expr {[dict get $sizes tail w] / 2.0}]
-    return [dict get [decision_time [dict get $quantities ss_cold] $sizes $load] value]
 }

@@ -25,8 +25,21 @@ set tt         [dict get $quantities tt]
 set mismatch   [dict get $quantities mismatch]
 set load       5e-15
 
-# Grid and minimum sizes for device and the search, in um
-set kit [dict create grid 0.005 min_length 0.15 min_finger 0.42]
+# Wiring allowances in F
+# Each node gets a different allowance, so that one added to the wrong node
+# moves that node by more than the 5 % tolerance.
+set ::compsize::strongarm::wiring {
+    integration     1e-15
+    latch           2e-15
+    clock_bar       3e-15
+    clock_internal  4e-15
+    output          5e-15
+}
+
+# Grids and minimum sizes for device and the search, in um
+# The finger grid is twice the drawing grid, so that a finger rounded to
+# the drawing grid alone shows.
+set kit [dict create grid 0.005 finger_grid 0.01 min_length 0.15 min_finger 0.42]
 
 # Each triple is a name, the code's value and the hand value. The result
 # lists every value more than 5 % off its hand value, and every value that
@@ -109,40 +122,70 @@ test equations-1.4 {interpolate above its table fails} -body {
 # ------------------------------------------------------------------------------
 
 # Width, total and finger count of a device, with the check that each
-# finger lies on the 0.005 um grid
-proc snapped {width even} {
-    set entry [device $::kit $width 0.15 $even]
+# finger lies on the 0.01 um finger grid
+proc snapped {width even {least {}}} {
+    if {$least eq {}} {
+        set entry [device $::kit $width 0.15 $even]
+    } else {
+        set entry [device $::kit $width 0.15 $even $least]
+    }
     set w [dict get $entry w]
     set nf [dict get $entry nf]
-    set steps [expr {$w / $nf / 0.005}]
+    set steps [expr {$w / $nf / 0.01}]
     return [list [format %.3f $w] $nf [expr {abs($steps - round($steps)) < 1e-6}]]
 }
 
-test equations-2.1 {device rounds each finger up to the 0.005 um grid} -body {
-    # 1.0031 um on one finger becomes 1.005 um
-    # 2.001 um on two fingers is 1.0005 um each, which becomes 1.005 um, 2.010 um in all
-    # 4.003 um on four fingers is 1.00075 um each, which becomes 1.005 um, 4.020 um in all
-    # 1.995 um lies on the grid and is kept
-    list [snapped 1.0031 0] [snapped 2.001 1] [snapped 4.003 1] [snapped 1.995 0]
-} -result {{1.005 1 1} {2.010 2 1} {4.020 4 1} {1.995 1 1}}
+test equations-2.1 {device rounds each finger up to the 0.01 um finger grid} -body {
+    # 1.0031 um on one finger becomes 1.01 um
+    # 2.001 um on two fingers is 1.0005 um each, which becomes 1.01 um, 2.02 um in all
+    # 4.003 um on four fingers is 1.00075 um each, which becomes 1.01 um, 4.04 um in all
+    # 1.995 um lies on the 0.005 um drawing grid only and becomes 2.00 um
+    # 1.99 um lies on the finger grid and is kept
+    list [snapped 1.0031 0] [snapped 2.001 1] [snapped 4.003 1] [snapped 1.995 0] [snapped 1.99 0]
+} -result {{1.010 1 1} {2.020 2 1} {4.040 4 1} {2.000 1 1} {1.990 1 1}}
 
 test equations-2.2 {device gives even finger counts where asked} -body {
     # 1.0 um needs one finger, and two where even
-    # 4.1 um needs three fingers of at most 2 um (1.37 um on the grid), and four where even
+    # 4.1 um needs three fingers of at most 2 um (1.37 um on the grid), 4.11 um in all
+    # 4.1 um on four fingers where even is 1.025 um each, which becomes 1.03 um, 4.12 um in all
     # 12 um needs six fingers of 2 um
     list [snapped 1.0 0] [snapped 1.0 1] [snapped 4.1 0] [snapped 4.1 1] [snapped 12.0 1]
-} -result {{1.000 1 1} {1.000 2 1} {4.110 3 1} {4.100 4 1} {12.000 6 1}}
+} -result {{1.000 1 1} {1.000 2 1} {4.110 3 1} {4.120 4 1} {12.000 6 1}}
 
 test equations-2.3 {device takes the least finger count under the 2 um limit} -body {
     # 3.9 um fits two fingers of 1.95 um, and 2.0 um fits one finger exactly
+    # 2.0001 um needs two fingers of 1.00005 um, which become 1.01 um, 2.02 um in all
     list [snapped 3.9 0] [snapped 2.0 0] [snapped 2.0001 0]
-} -result {{3.900 2 1} {2.000 1 1} {2.010 2 1}}
+} -result {{3.900 2 1} {2.000 1 1} {2.020 2 1}}
 
 test equations-2.4 {device takes the greater of the finger and the kit's minimum} -body {
     # 0.3 um is raised to the 0.42 um minimum, 0.6 um is kept
     # 0.6 um on two fingers is 0.3 um each, raised to 0.42 um
     list [snapped 0.3 0] [snapped 0.6 0] [snapped 0.6 1]
 } -result {{0.420 1 1} {0.600 1 1} {0.840 2 1}}
+
+test equations-2.5 {device gives at least the least finger count} -body {
+    # 3.0 um fits two fingers, but four are asked, so it gets four of 0.75 um, odd or even
+    # 1.0 um on four fingers is 0.25 um each, raised to 0.42 um, 1.68 um in all
+    # 1.0 um with a least count of one still gets two fingers where even
+    list [snapped 3.0 0 4] [snapped 3.0 1 4] [snapped 1.0 1 4] [snapped 1.0 1 1]
+} -result {{3.000 4 1} {3.000 4 1} {1.680 4 1} {1.000 2 1}}
+
+test equations-2.6 {device keeps an even count even above the least count} -body {
+    # 10 um on four fingers is 2.5 um each, over the limit
+    # With odd counts allowed it takes five fingers of 2 um
+    # Where even, it takes six fingers of 1.6667 um, which become 1.67 um, 10.02 um in all
+    # 20 um, as the input pair asks it, needs ten fingers of 2 um
+    list [snapped 10.0 0 4] [snapped 10.0 1 4] [snapped 20.0 1 4]
+} -result {{10.000 5 1} {10.020 6 1} {20.000 10 1}}
+
+test equations-2.7 {device rounds an odd least count up to even where even is asked} -body {
+    # Three fingers and an even count are asked, so four is the least count that meets both
+    # 1.0 um on four fingers is 0.25 um each, raised to 0.42 um, 1.68 um in all
+    # 5.0 um on four fingers is 1.25 um each, 5.00 um in all
+    # 5.0 um with odd counts allowed keeps three fingers of 1.6667 um, 1.67 um on the grid
+    list [snapped 1.0 1 3] [snapped 5.0 1 3] [snapped 5.0 0 3]
+} -result {{1.680 4 1} {5.000 4 1} {5.010 3 1}}
 
 # ------------------------------------------------------------------------------
 # Operating point and thresholds
@@ -189,15 +232,36 @@ test equations-3.4 {latch transconductance takes the greater of start and mid-ra
 # Node capacitances
 # ------------------------------------------------------------------------------
 
-test equations-4.1 {node capacitances} -body {
+test equations-4.1 {node capacitances with their wiring} -body {
     set nodes [capacitances $tt $sizes $load]
-    # integration: 10 x 0.5 + 2 x 0.5 + 1 x 1.0 = 7 fF
-    # latch: drains 2 x 0.5 + 2 x 0.6 + 1 x 1.0, gates 2 x 1 + 2 x 2 + 1 x 1 + 2 x 2 = 14.2 fF
-    # pin: 1 x 1 + 2 x 2 = 5 fF
-    # clock_bar: drains 1 x 0.8 + 2 x 1.0, gates 2 x 1 + 4 x 2 = 12.8 fF
+    # integration: 10 x 0.5 + 2 x 0.5 + 1 x 1.0 + 1 = 8 fF
+    # latch: drains 2 x 0.5 + 2 x 0.6 + 1 x 1.0, gates 2 x 1 + 2 x 2 + 1 x 1 + 2 x 2, wiring 2 = 16.2 fF
+    # pin, without wiring: 1 x 1 + 2 x 2 = 5 fF
+    # clock_bar: drains 1 x 0.8 + 2 x 1.0, gates 2 x 1 + 4 x 2, wiring 3 = 15.8 fF
     # clock_internal: drains 2 x 0.5 + 4 x 0.6, tail gate 2 x 1, reset gates 2 x 2 x (1 + 1),
-    #   overlap 2 x 0.1 x (2 x 1 + 1) = 1 + 2.4 + 2 + 8 + 0.6 = 14 fF
-    # output: 1 x 0.8 + 2 x 1.0 + 5 = 7.8 fF
+    #   overlap 2 x 0.1 x (2 x 1 + 1), wiring 4 = 1 + 2.4 + 2 + 8 + 0.6 + 4 = 18 fF
+    # output: 1 x 0.8 + 2 x 1.0 + 5 + 5 = 12.8 fF
+    within \
+        integration    [dict get $nodes integration]    8.0e-15 \
+        latch          [dict get $nodes latch]          16.2e-15 \
+        pin            [dict get $nodes pin]            5.0e-15 \
+        clock_bar      [dict get $nodes clock_bar]      15.8e-15 \
+        clock_internal [dict get $nodes clock_internal] 18.0e-15 \
+        output         [dict get $nodes output]         12.8e-15
+} -result {}
+
+test equations-4.2 {node capacitances without wiring are the device sums} -setup {
+    set saved $::compsize::strongarm::wiring
+    set ::compsize::strongarm::wiring {
+        integration     0.0
+        latch           0.0
+        clock_bar       0.0
+        clock_internal  0.0
+        output          0.0
+    }
+} -body {
+    set nodes [capacitances $tt $sizes $load]
+    # The sums of equations-4.1 less their wiring
     within \
         integration    [dict get $nodes integration]    7.0e-15 \
         latch          [dict get $nodes latch]          14.2e-15 \
@@ -205,6 +269,8 @@ test equations-4.1 {node capacitances} -body {
         clock_bar      [dict get $nodes clock_bar]      12.8e-15 \
         clock_internal [dict get $nodes clock_internal] 14.0e-15 \
         output         [dict get $nodes output]         7.8e-15
+} -cleanup {
+    set ::compsize::strongarm::wiring $saved
 } -result {}
 
 # ------------------------------------------------------------------------------
@@ -213,11 +279,11 @@ test equations-4.1 {node capacitances} -body {
 
 test equations-5.1 {integration time and gain} -body {
     set result [integration $tt $sizes $load]
-    # t_amp = 7 fF x 0.8 V / 40 uA = 140 ps
-    # A_int = 1 mS x 140 ps / 7 fF = 20
+    # t_amp = 8 fF x 0.8 V / 40 uA = 160 ps
+    # A_int = 1 mS x 160 ps / 8 fF = 20
     within \
-        value [dict get $result value]      140e-12 \
-        time  [dict get $result terms time] 140e-12 \
+        value [dict get $result value]      160e-12 \
+        time  [dict get $result terms time] 160e-12 \
         gain  [dict get $result terms gain] 20.0
 } -result {}
 
@@ -227,16 +293,16 @@ test equations-5.1 {integration time and gain} -body {
 
 test equations-6.1 {input-referred noise and its terms} -body {
     set result [noise $tt $sizes $load]
-    # kT = 1.380649e-23 x 300 K = 4.1419e-21 J, kT/C_int = 4.1419e-21 / 7 fF = 5.9171e-7 V2
-    # pair: 5.9171e-7 x (2 x 1.0 x 0.08 / 0.8 + 0.08^2 / (2 x 0.8^2)) = 5.9171e-7 x 0.205 = 1.2130e-7 V2, 348.3 uV
-    # reset: 2 x 5.9171e-7 / 20^2 = 2.9585e-9 V2, 54.39 uV
-    # latch: 2 x 1.0 x 4.1419e-21 / 14.2 fF / 20^2 = 1.4584e-9 V2, 38.19 uV
-    # total: sqrt(1.2130e-7 + 2.9585e-9 + 1.4584e-9) = 354.6 uV
+    # kT = 1.380649e-23 x 300 K = 4.1419e-21 J, kT/C_int = 4.1419e-21 / 8 fF = 5.1774e-7 V2
+    # pair: 5.1774e-7 x (2 x 1.0 x 0.08 / 0.8 + 0.08^2 / (2 x 0.8^2)) = 5.1774e-7 x 0.205 = 1.0614e-7 V2, 325.8 uV
+    # reset: 2 x 5.1774e-7 / 20^2 = 2.5887e-9 V2, 50.88 uV
+    # latch: 2 x 1.0 x 4.1419e-21 / 16.2 fF / 20^2 = 1.2784e-9 V2, 35.75 uV
+    # total: sqrt(1.0614e-7 + 2.5887e-9 + 1.2784e-9) = 331.7 uV
     within \
-        pair  [dict get $result terms pair]  348.3e-6 \
-        reset [dict get $result terms reset] 54.39e-6 \
-        latch [dict get $result terms latch] 38.19e-6 \
-        total [dict get $result value]       354.6e-6
+        pair  [dict get $result terms pair]  325.8e-6 \
+        reset [dict get $result terms reset] 50.88e-6 \
+        latch [dict get $result terms latch] 35.75e-6 \
+        total [dict get $result value]       331.7e-6
 } -result {}
 
 # ------------------------------------------------------------------------------
@@ -247,19 +313,19 @@ test equations-7.1 {offset of the pair and of the latch referred by the gains} -
     set result [offset $tt $mismatch $sizes $load]
     # pair: 5 mV um / sqrt(10 um x 0.15 um) = 4.082 mV
     # latch NMOS: 5 mV um / sqrt(2 um x 0.15 um) / 20 = 9.129 mV / 20 = 0.4564 mV
-    # handover gain: 2 um x 40 uS/um x 265 ps / 14.2 fF = 1.493
-    # latch PMOS: 6 mV um / sqrt(2 um x 0.15 um) / (20 x 1.493) = 10.954 mV / 29.86 = 0.3669 mV
-    # latch: sqrt(0.4564^2 + 0.3669^2) = 0.5856 mV
-    # total: sqrt(4.082^2 + 0.5856^2) = 4.124 mV
+    # handover gain: 2 um x 40 uS/um x 302.5 ps / 16.2 fF = 1.494
+    # latch PMOS: 6 mV um / sqrt(2 um x 0.15 um) / (20 x 1.494) = 10.954 mV / 29.88 = 0.3667 mV
+    # latch: sqrt(0.4564^2 + 0.3667^2) = 0.5855 mV
+    # total: sqrt(4.082^2 + 0.5855^2) = 4.124 mV
     within \
         input    [dict get $result terms input]    4.082e-3 \
-        handover [dict get $result terms handover] 1.493 \
-        latch    [dict get $result terms latch]    0.5856e-3 \
+        handover [dict get $result terms handover] 1.494 \
+        latch    [dict get $result terms latch]    0.5855e-3 \
         total    [dict get $result value]          4.124e-3
 } -result {}
 
 test equations-7.2 {the handover gain of the offset is at least one} -body {
-    # With 5 uS/um in the latch NMOS the handover gain is 2 x 5 uS x 265 ps / 14.2 fF = 0.187,
+    # With 5 uS/um in the latch NMOS the handover gain is 2 x 5 uS x 302.5 ps / 16.2 fF = 0.187,
     # which counts as 1, so the PMOS term is 10.954 mV / 20 = 0.5477 mV and the latch
     # sqrt(0.4564^2 + 0.5477^2) = 0.7130 mV
     set weak [dict replace $tt \
@@ -277,23 +343,23 @@ test equations-7.2 {the handover gain of the offset is at least one} -body {
 
 test equations-8.1 {decision time and its terms} -body {
     set result [decision_time $tt $sizes $load]
-    # clock, first inverter: 12.8 fF x 1.8 V / 500 uA = 46.08 ps edge, 46.08 / 2 + 50 / 2 = 48.04 ps
-    # clock, second inverter: 14 fF x 1.8 V / 800 uA = 31.5 ps edge, 31.5 / 2 + 46.08 / 2 = 38.79 ps
-    # clock: 48.04 + 38.79 = 86.83 ps
-    # handover: (14.2 + 7) fF x 0.5 V / 40 uA = 265 ps
-    # tau: 14.2 fF / (2 x 40 + 2 x 30) uS = 101.43 ps
-    # regeneration: 101.43 ps x ln(1.8 V / (2 x 20 x 1 mV)) = 101.43 x 3.8067 = 386.1 ps
-    # latch fall: 21.2 fF x 1.8 V / (4 x 40 uA) = 238.5 ps
-    # output: 7.8 fF x 1.8 V / 400 uA / 2 + 2 x 238.5 / 2 = 17.55 + 238.5 = 256.05 ps
-    # total: 86.83 + 140 + 265 + 386.1 + 256.05 = 1134.0 ps
+    # clock, first inverter: 15.8 fF x 1.8 V / 500 uA = 56.88 ps edge, 56.88 / 2 + 50 / 2 = 53.44 ps
+    # clock, second inverter: 18 fF x 1.8 V / 800 uA = 40.5 ps edge, 40.5 / 2 + 56.88 / 2 = 48.69 ps
+    # clock: 53.44 + 48.69 = 102.13 ps
+    # handover: (16.2 + 8) fF x 0.5 V / 40 uA = 302.5 ps
+    # tau: 16.2 fF / (2 x 40 + 2 x 30) uS = 115.71 ps
+    # regeneration: 115.71 ps x ln(1.8 V / (2 x 20 x 1 mV)) = 115.71 x 3.8067 = 440.5 ps
+    # latch fall: 24.2 fF x 1.8 V / (4 x 40 uA) = 272.25 ps
+    # output: 12.8 fF x 1.8 V / 400 uA / 2 + 2 x 272.25 / 2 = 28.8 + 272.25 = 301.05 ps
+    # total: 102.13 + 160 + 302.5 + 440.5 + 301.05 = 1306.2 ps
     within \
-        clock        [dict get $result terms clock]        86.83e-12 \
-        integration  [dict get $result terms integration]  140e-12 \
-        handover     [dict get $result terms handover]     265e-12 \
-        tau          [dict get $result terms tau]          101.43e-12 \
-        regeneration [dict get $result terms regeneration] 386.1e-12 \
-        output       [dict get $result terms output]       256.05e-12 \
-        total        [dict get $result value]              1134.0e-12
+        clock        [dict get $result terms clock]        102.13e-12 \
+        integration  [dict get $result terms integration]  160e-12 \
+        handover     [dict get $result terms handover]     302.5e-12 \
+        tau          [dict get $result terms tau]          115.71e-12 \
+        regeneration [dict get $result terms regeneration] 440.5e-12 \
+        output       [dict get $result terms output]       301.05e-12 \
+        total        [dict get $result value]              1306.2e-12
 } -result {}
 
 # ------------------------------------------------------------------------------
@@ -302,24 +368,24 @@ test equations-8.1 {decision time and its terms} -body {
 
 test equations-9.1 {energy per comparison and its terms} -body {
     set result [energy $tt $sizes $load]
-    # integration nodes: 2 x 7 fF x 1.8^2 = 45.36 fJ
-    # latch outputs: 14.2 fF x 1.8 V x (1.8 + 0.5) V = 58.79 fJ
-    # output with its load: 7.8 fF x 1.8^2 = 25.27 fJ
-    # clock: (5 + 12.8 + 14) fF x 1.8^2 = 103.03 fJ
-    # overlap: clock_bar rises in 12.8 fF x 1.8 / 400 uA = 57.6 ps, clock_internal falls in
-    #   14 fF x 1.8 / 1 mA = 25.2 ps, window (1.8 - 0.5 - 0.55) / 1.8 = 0.4167,
-    #   1.8 V x (2 x 500 uA / 4) x 0.4167 x 25.2 ps = 4.725 fJ
+    # integration nodes: 2 x 8 fF x 1.8^2 = 51.84 fJ
+    # latch outputs: 16.2 fF x 1.8 V x (1.8 + 0.5) V = 67.07 fJ
+    # output with its load: 12.8 fF x 1.8^2 = 41.47 fJ
+    # clock: (5 + 15.8 + 18) fF x 1.8^2 = 125.71 fJ
+    # overlap: clock_bar rises in 15.8 fF x 1.8 / 400 uA = 71.1 ps, clock_internal falls in
+    #   18 fF x 1.8 / 1 mA = 32.4 ps, window (1.8 - 0.5 - 0.55) / 1.8 = 0.4167,
+    #   1.8 V x (2 x 500 uA / 4) x 0.4167 x 32.4 ps = 6.075 fJ
     # refill: 0.9 - V - (0.5 + 0.25 V) = 0 gives V = 0.32 V, gate 10 x 1 = 10 fF, tail node
     #   2 x 10 x 0.5 + 2 x 0.5 = 11 fF, 1.8 x (2 x 10 x 0.58 + (11 + 20) x 0.32) fF V = 38.74 fJ
-    # total: 45.36 + 58.79 + 25.27 + 103.03 + 4.725 + 38.74 = 275.9 fJ
+    # total: 51.84 + 67.07 + 41.47 + 125.71 + 6.075 + 38.74 = 330.9 fJ
     within \
-        integration [dict get $result terms integration] 45.36e-15 \
-        latch       [dict get $result terms latch]       58.79e-15 \
-        output      [dict get $result terms output]      25.27e-15 \
-        clock       [dict get $result terms clock]       103.03e-15 \
-        overlap     [dict get $result terms overlap]     4.725e-15 \
+        integration [dict get $result terms integration] 51.84e-15 \
+        latch       [dict get $result terms latch]       67.07e-15 \
+        output      [dict get $result terms output]      41.47e-15 \
+        clock       [dict get $result terms clock]       125.71e-15 \
+        overlap     [dict get $result terms overlap]     6.075e-15 \
         refill      [dict get $result terms refill]      38.74e-15 \
-        total       [dict get $result value]             275.9e-15
+        total       [dict get $result value]             330.9e-15
 } -result {}
 
 test equations-9.2 {the reset overlap is zero when the thresholds fill the supply} -body {
@@ -334,16 +400,16 @@ test equations-9.2 {the reset overlap is zero when the thresholds fill the suppl
 
 test equations-10.1 {kickback takes the lesser of the current and charge limits} -body {
     # overlap 10 um x 0.2 fF = 2 fF, gate 10 um x 1 fF = 10 fF
-    # current limit: 1 kOhm x 2 fF x 1.8 V / (2 x 386.1 ps) = 4.662 mV
+    # current limit: 1 kOhm x 2 fF x 1.8 V / (2 x 440.5 ps) = 4.086 mV
     # charge limit: 2 / (2 + 10) x 0.9 V = 150 mV
     # With a gate of 100 fF/um the charge limit is 2 / (2 + 1000) x 0.9 V = 1.796 mV
     set heavy [dict replace $tt input_gate {0.15 100e-15}]
     set light [kickback $tt $sizes $load]
     set loaded [kickback $heavy $sizes $load]
     within \
-        current_limit [dict get $light terms current_limited] 4.662e-3 \
+        current_limit [dict get $light terms current_limited] 4.086e-3 \
         charge_limit  [dict get $light terms charge_limited]  150e-3 \
-        light         [dict get $light value]                 4.662e-3 \
+        light         [dict get $light value]                 4.086e-3 \
         heavy         [dict get $loaded value]                1.796e-3
 } -result {}
 
@@ -355,8 +421,8 @@ test equations-11.1 {each quantity of a corner missing fails with a one-line err
     set result {}
     foreach name {
         vdd temp input_cm input input_gate overlap_n overlap_p tail threshold_n
-        threshold_p middle_n middle_p on_n on_p drain_n_1 drain_n_2 drain_p_1
-        drain_p_2 gamma
+        threshold_p middle_n middle_p on_n on_p gate_swing_n gate_swing_p drain_n_1
+        drain_n_2 drain_p_1 drain_p_2 gamma
     } {
         set lacking [dict replace $quantities tt [dict remove $tt $name]]
         foreach problem [refusal {figures $lacking $sizes $load} $name] {
@@ -429,15 +495,34 @@ proc key_text {key} {
     return [lmap value $key {format %.4f $value}]
 }
 
-test equations-13.1 {score takes the largest excess, whichever row has it} -body {
+# Limits at twice each design point, so that the room above a design point
+# equals the design point and a share of the room equals the relative excess
+set limits [dict create \
+    decision_time [expr {2 * [dict get $::compsize::strongarm::design_point decision_time]}] \
+    energy        [expr {2 * [dict get $::compsize::strongarm::design_point energy]}] \
+    offset_sigma  [expr {2 * [dict get $::compsize::strongarm::design_point offset_sigma]}]]
+
+test equations-13.1 {score takes the largest share of room, whichever row has it} -body {
     # Excesses 0.2, 0.05, 0.1 and 0.1, 0.05, 0.2: largest 0.2, sum 0.35 either way
-    list [key_text [score [worst_at 1.2 1.05 1.1]]] [key_text [score [worst_at 1.1 1.05 1.2]]]
+    list [key_text [score [worst_at 1.2 1.05 1.1] $limits]] [key_text [score [worst_at 1.1 1.05 1.2] $limits]]
 } -result {{0.2000 0.3500} {0.2000 0.3500}}
 
 test equations-13.2 {score counts a row under its design point as no excess} -body {
     # Excesses -0.1, 0.3, 0.1 count as 0, 0.3, 0.1; a design met everywhere scores zero
-    list [key_text [score [worst_at 0.9 1.3 1.1]]] [key_text [score [worst_at 0.8 0.9 0.95]]]
+    list [key_text [score [worst_at 0.9 1.3 1.1] $limits]] [key_text [score [worst_at 0.8 0.9 0.95] $limits]]
 } -result {{0.3000 0.4000} {0.0000 0.0000}}
+
+test equations-13.3 {score divides each excess by that row's own room} -body {
+    # Decision time room halved to 0.5 design point: excess 0.1 is a share of 0.2,
+    # larger than the energy share 0.15; in the other order energy leads
+    set narrow [dict replace $limits decision_time [expr {1.5 * [dict get $::compsize::strongarm::design_point decision_time]}]]
+    list [key_text [score [worst_at 1.1 1.15 1.0] $narrow]] [key_text [score [worst_at 1.05 1.15 1.0] $narrow]]
+} -result {{0.2000 0.3500} {0.1500 0.2500}}
+
+test equations-13.4 {a limit at its design point fails on one line} -body {
+    set flat [dict replace $limits energy [dict get $::compsize::strongarm::design_point energy]]
+    list [catch {score [worst_at 1.0 1.0 1.0] $flat} message] [string match "*energy limit*design point*" $message]
+} -result {1 1}
 
 # ------------------------------------------------------------------------------
 # Search
@@ -459,7 +544,7 @@ proc search {widths {lengths 0.15} {quantities {}}} {
     set ::compsize::strongarm::latch_widths       {2}
     set ::compsize::strongarm::reset_latch_widths {1.0}
     try {
-        return [size $::kit $quantities [dict create load $::load clock_edge 50e-12]]
+        return [size $::kit $quantities [dict merge $::limits [dict create load $::load clock_edge 50e-12]]]
     } finally {
         foreach name $names {
             set ::compsize::strongarm::$name $saved($name)
@@ -514,14 +599,14 @@ test equations-14.4 {the search on the equations' own figures picks the least sc
     set second [search {12 6}]
     set keys [lmap width {6 12} {
         set candidate [dict create \
-            input             [device $kit $width 0.15 1] \
+            input             [device $kit $width 0.15 1 4] \
             tail              [device $kit 2 0.15 1] \
             latch_n           [device $kit 2 0.15 1] \
             latch_p           [device $kit 2 0.15 1] \
             reset_integration [device $kit $::compsize::strongarm::reset_integration_width 0.15 0] \
             reset_latch       [device $kit 1.0 0.15 0]]
         set candidate [buffers $kit $quantities $candidate $load]
-        score [worst [figures $quantities $candidate $load]]
+        score [worst [figures $quantities $candidate $load]] $::limits
     }]
     set least [expr {[lindex $keys 0 0] < [lindex $keys 1 0] ? 6 : 12}]
     list [expr {[lindex $keys 0 0] != [lindex $keys 1 0]}] \

@@ -86,7 +86,12 @@ test measure-1.5 {the gate capacitance per width is near the charge of a full ga
     near [dict get $quantities on_n cgg] $swing 0.35
 } -result 1
 
-test measure-1.6 {gamma of the input device lies between 0.5 and 3} -body {
+test measure-1.6 {the gate swing charge per width matches a fresh ramp of a gate} -body {
+    set swing [expr {abs([::compsize::ngspice::value $points gate_charge fresh]) / 1.8}]
+    near [dict get $quantities gate_swing_n] $swing 0.02
+} -result 1
+
+test measure-1.7 {gamma of the input device lies between 0.5 and 3} -body {
     set gamma [dict get $quantities gamma]
     expr {$gamma > 0.5 && $gamma < 3.0}
 } -result 1

@@ -24,7 +24,10 @@ set kit(corners) {
 }
 
 # Grid and minimum sizes in um
+# The layout draws each finger centred on its gate, so a finger width must
+# be an even number of 5 nm grid steps.
 set kit(grid)            0.005
+set kit(finger_grid)     0.01
 set kit(min_length)      0.15
 set kit(min_width)       0.42
 set kit(min_finger)      0.42

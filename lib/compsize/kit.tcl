@@ -5,7 +5,7 @@
 namespace eval ::compsize::kit {
     variable required {
         name pdk nmos pmos xschem_nmos xschem_pmos vdd_nominal input_cm
-        model_library corners grid min_length min_width min_finger max_finger
+        model_library corners grid finger_grid min_length min_width min_finger max_finger
     }
 }
 

@@ -132,12 +132,18 @@ proc ::compsize::measure::corner_deck {kit corner} {
         lappend circuit [device swing_n_$nf swing_n_$nf 0 0 0 $nmos $nf [lindex $lengths 0] $nf]
         lappend circuit [device swing_p_$nf swing_p_$nf supply supply supply $pmos $nf [lindex $lengths 0] $nf]
     }
-    set swings {}
     foreach type {n p} {
         foreach nf {1 2} {
             lappend circuit "vsense_${type}_$nf swing_${type}_$nf swing_$type 0"
         }
     }
+
+    # Charge of a gate swung across the supply with drain and source held,
+    # which is what a switching gate draws. It exceeds the small-signal
+    # capacitance at full gate voltage, because overlap and channel both count.
+    lappend circuit "vgate_swing_n gate_swing_n 0 pwl(0 0 0.2n 0 1.2n $vdd)" "vgate_swing_p gate_swing_p 0 pwl(0 $vdd 0.2n $vdd 1.2n 0)"
+    lappend circuit [device gate_swing_n 0 gate_swing_n 0 0 $nmos 1 [lindex $lengths 0] 1]
+    lappend circuit [device gate_swing_p supply gate_swing_p supply supply $pmos 1 [lindex $lengths 0] 1]
 
     # Channel noise of an input device near the common mode
     # The noise current flows through the drain source, and a current-
@@ -158,6 +164,7 @@ proc ::compsize::measure::corner_deck {kit corner} {
         foreach nf {1 2} {
             append text "meas tran swing_${type}_$nf integ i(vsense_${type}_$nf) from=0.1n to=1.3n\n"
         }
+        append text "meas tran gate_swing_$type integ i(vgate_swing_$type) from=0.1n to=1.3n\n"
     }
     append text ".endc\n.end\n"
     return $text
@@ -264,6 +271,10 @@ proc ::compsize::measure::corner {kit corner folder} {
         foreach nf {1 2} {
             dict set result swing_${type}_$nf [expr {abs([::compsize::ngspice::value $values swing_${type}_$nf $where]) / [dict get $entry vdd] / $nf}]
         }
+    }
+
+    foreach type {n p} {
+        dict set result gate_swing_$type [expr {abs([::compsize::ngspice::value $values gate_swing_$type $where]) / [dict get $entry vdd]}]
     }
 
     # Noise factor

@@ -4,7 +4,9 @@
 
 # Every table is linear, so that each figure of the equations tests has a
 # closed form. Currents, transconductances and capacitances are per um of
-# width. The temperature of 26.85 C puts kT at 300 K.
+# width. The temperature of 26.85 C puts kT at 300 K. The gate charge of a
+# full swing is set above the small-signal cgg of on_n and on_p, so that a
+# node summed from cgg shows.
 
 # ------------------------------------------------------------------------------
 # Input device at L = 0.15 um
@@ -69,8 +71,10 @@ set tt [dict create \
     threshold_p  $threshold_p \
     middle_n     {id  20e-6  gm  30e-6  cgg 1.0e-15} \
     middle_p     {id  10e-6  gm  30e-6  cgg 2.0e-15} \
-    on_n         {id 500e-6  gm 600e-6  cgg 1.0e-15} \
-    on_p         {id 200e-6  gm 250e-6  cgg 2.0e-15} \
+    on_n         {id 500e-6  gm 600e-6  cgg 0.7e-15} \
+    on_p         {id 200e-6  gm 250e-6  cgg 1.4e-15} \
+    gate_swing_n 1.0e-15 \
+    gate_swing_p 2.0e-15 \
     drain_n_1    0.8e-15 \
     drain_n_2    0.5e-15 \
     drain_p_1    1.0e-15 \
@@ -83,9 +87,9 @@ set tt [dict create \
 
 # The extreme corners differ in supply, temperature, drive and gamma only
 set ss_cold [dict replace $tt vdd 1.62 temp -40 gamma 0.9 \
-    on_n {id 300e-6 gm 400e-6 cgg 1.0e-15} on_p {id 120e-6 gm 150e-6 cgg 2.0e-15}]
+    on_n {id 300e-6 gm 400e-6 cgg 0.7e-15} on_p {id 120e-6 gm 150e-6 cgg 1.4e-15}]
 set ff_hot  [dict replace $tt vdd 1.98 temp 125 gamma 1.5 \
-    on_n {id 700e-6 gm 800e-6 cgg 1.0e-15} on_p {id 280e-6 gm 350e-6 cgg 2.0e-15}]
+    on_n {id 700e-6 gm 800e-6 cgg 0.7e-15} on_p {id 280e-6 gm 350e-6 cgg 1.4e-15}]
 
 # Pelgrom coefficients in V um
 set mismatch {avt_n 5e-3 avt_p 6e-3}
