@@ -77,7 +77,7 @@ report: $(SIMULATED)
 
 layout: $(GDS)
 
-$(GDS): $(SIZES) layout/$(KIT)/strongarm.tcl
+$(GDS): $(SIZES) layout/$(KIT)/strongarm.tcl lib/compsize/sizes.tcl lib/compsize/util.tcl
 	mkdir -p $(dir $@)
 	SIZES=$(SIZES) OUT=$@ magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$(KIT)/strongarm.tcl </dev/null

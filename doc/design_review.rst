@@ -86,3 +86,37 @@ The ten faults of the first review are listed in the table below. A cover that n
      - Halving the tail of the first cell added only 24 ps to 90 ps at ss_cold, less than the margin to the limit.
      - The sizing step predicts the ss_cold decision time with the tail halved and prints it.
      - Step 3 (the half_tail fault) and step 4 (the prediction in the sizing report).
+
+3. Cases from the second review of the plan
+-------------------------------------------
+
+The second review of the plan found three cases in its benches and energy count. Each is listed below with what was run to settle it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - No.
+     - Fault
+     - Severity
+     - Failing case
+     - Fix carried by the project
+     - Covered by
+   * - 11
+     - A decision time taken at the first 50 % crossing of the output that must rise accepts a late or wrong decision.
+     - high
+     - Both latch outputs precharge high, so both output inverters start low. In a cell whose latch outputs fall far together, both outputs rise through half the supply and the losing one returns low much later. In a run of the delay bench at tt on a deliberately skewed copy of the cell, ``tests/cases/benches/glitch.spice``, the winning output crossed half the supply 313 ps after the CLK edge and the losing output fell back only at 1012 ps.
+     - The delay bench times the last entry into the final state, with the correct output above half the supply and the other below it, and prints no figure when any cycle ends in the wrong state.
+     - ``benches-5.2``, ``benches-5.3`` and ``benches-5.4`` in ``tests/benches.test``. The last runs the skewed copy ``tests/cases/benches/glitch.spice`` and expects the figure at the losing output's return.
+   * - 12
+     - The supply row on the nominal cell cannot show the trip shift of a cell with mismatch.
+     - high
+     - The nominal extracted cell is mirror-symmetric, so ripple moves both halves alike and the seven trip points stay together. The schematic of the first sizing read 0.016 mV at every corner, the resolution of the search.
+     - Every sample of the supply mismatch study must hold the trip shift to 1 mV at all three corners before the cell is released, and a failing sample is mended or listed.
+     - Not built yet. The study belongs to step 6 and stands open in ``signoff/pending``.
+   * - 13
+     - The energy bench counts the energy drawn through the CLK source as zero.
+     - medium
+     - The CLK pin drives only inverter gates, so the charge that enters on the rising edge returns on the falling edge and the net integral of the source current is zero. A real clock driver pays that charge from its supply every cycle.
+     - The energy bench integrates only the current that the CLK source delivers into the pin, multiplies it by the clock's high level and adds it to the energy drawn from VDD.
+     - ``benches-5.5`` compares the charge drawn through the CLK pin with the gate charge of the first clock inverter by hand, 6.2 fC per cycle, within 30 %.

@@ -8,13 +8,14 @@ namespace eval ::compsize::strongarm {
     variable source_resistance  1e3
 
     # Wiring of the drawn cell in F, added to each node's device capacitance.
-    # These are the layout's targets, which its extraction must not exceed.
+    # These are the extracted wiring of the compact layout on the first
+    # sizing, rounded up.
     variable wiring {
-        integration     1.5e-15
-        latch           1.5e-15
+        integration     2.8e-15
+        latch           2.9e-15
         clock_bar       1.0e-15
-        clock_internal  3.0e-15
-        output          1.5e-15
+        clock_internal  4.5e-15
+        output          0.8e-15
     }
 }
 
@@ -606,4 +607,22 @@ proc ::compsize::strongarm::score {worst target} {
         set sum [expr {$sum + $share}]
     }
     return [list $largest $sum]
+}
+
+# Decision time at ss_cold with the tail width halved
+proc ::compsize::strongarm::half_tail {kit quantities sizes load {clock_edge 50e-12}} {
+    dict set sizes tail w [expr {[dict get $sizes tail w] / 2.0}]
+    return [dict get [decision_time [dict get $quantities ss_cold] $sizes $load $clock_edge] value]
+}
+
+# Figures of the schematic, whose nodes have no wiring
+proc ::compsize::strongarm::schematic_figures {quantities sizes load {clock_edge 50e-12}} {
+    variable wiring
+    set saved $wiring
+    set wiring [dict map {node capacitance} $wiring {expr {0.0}}]
+    try {
+        return [figures $quantities $sizes $load $clock_edge]
+    } finally {
+        set wiring $saved
+    }
 }

@@ -1,15 +1,15 @@
 # ==============================================================================
-# strongarm.tcl  Magic layout generator for strongarm_sky130
+# strongarm.tcl  compact Magic layout generator for strongarm_sky130
 # ==============================================================================
 
 namespace eval ::strongarm {
-    variable cell   strongarm_sky130
-    variable sizes  design/strongarm_sky130/sizes.tcl
-    variable out    build/layout/strongarm_sky130.gds
-    variable unit   0.005
-    variable device [dict create]
-    variable placed [dict create]
-    variable pad    [dict create]
+    variable cell    strongarm_sky130
+    variable sizes   design/strongarm_sky130/sizes.tcl
+    variable out     build/layout/strongarm_sky130.gds
+    variable unit    0.005
+    variable device  [dict create]
+    variable placed  [dict create]
+    variable contact [dict create]
     variable column
     variable height
     if {[info exists ::env(SIZES)] && $::env(SIZES) ne ""} {
@@ -27,31 +27,30 @@ namespace eval ::strongarm {
 namespace eval ::strongarm {
     variable rule
     array set rule {
-        poly_end        0.13
-        pad_offset      0.36
-        bar_extent      0.53
-        level_first     0.16
-        level_pitch     0.46
-        track_half      0.14
-        strip_half      0.115
-        clearance       0.30
-        device_gap      0.40
-        diffusion_gap   0.29
-        lane_half       0.50
-        lane_metal      0.20
-        gate_gap        1.40
-        gate_lane       1.20
-        gate_bridge     0.50
-        ring_half       0.085
-        ring_metal      0.115
-        ring_pad        0.785
-        ring_to_ring    0.48
-        well_over_tap   0.18
-        m4_half         0.17
-        latch_bridge    0.70
-        latch_pitch     0.80
-        latch_balance   0.42
-        screen_half     0.60
+        li_half          0.085
+        li_space         0.17
+        contact_offset   0.38
+        contact_reach    0.55
+        bar_start        0.13
+        bar_width        0.15
+        poly_space       0.21
+        diffusion_gap    0.27
+        tap_half         0.085
+        tap_metal        0.115
+        tap_clearance    0.30
+        ring_to_ring     0.48
+        well_over_tap    0.18
+        well_over_pdiff  0.18
+        ndiff_to_well    0.34
+        edge_gap         0.65
+        m1_half          0.07
+        m2_half          0.07
+        m3_half          0.15
+        m4_half          0.15
+        track_pitch      0.45
+        run_pitch        0.50
+        crossing_reach   0.55
+        balance_stub     0.46
     }
 }
 
@@ -87,7 +86,28 @@ namespace eval ::strongarm {
             [expr {$x + $half_width}] [expr {$y + $half_height}]
     }
 
-    # Via1 for a vertical strip under a horizontal track
+    # Manhattan wire through the given points, grown by half at both ends
+    proc wire {layer half args} {
+        foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+            if {$x2 eq ""} {
+                break
+            }
+            rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+        }
+    }
+
+    proc li_wire {args} {
+        variable rule
+        wire locali $rule(li_half) {*}$args
+    }
+
+    proc mcon {x y} {
+        centered locali $x $y 0.085 0.085
+        centered mcon $x $y 0.085 0.085
+        centered m1 $x $y 0.115 0.145
+    }
+
     proc via1 {x y} {
         centered m1 $x $y 0.13 0.16
         centered m2 $x $y 0.16 0.14
@@ -111,33 +131,36 @@ namespace eval ::strongarm {
         centered via3 $x $y 0.16 0.16
     }
 
-    proc gate_contact {x y with_via} {
-        centered poly $x $y 0.135 0.165
-        centered li $x $y 0.085 0.17
-        centered pc $x $y 0.085 0.085
-        centered m1 $x $y 0.115 0.145
-        centered mcon $x $y 0.085 0.085
-        if {$with_via} {
-            via1 $x $y
+    # Contacts from local interconnect up to the named metal
+    proc stack {x y top} {
+        mcon $x $y
+        if {$top eq "m1"} {
+            centered m1 $x $y 0.13 0.16
+            return
         }
+        via1 $x $y
+        if {$top eq "m2"} {
+            return
+        }
+        via2 $x $y
+        if {$top eq "m3"} {
+            centered m3 $x $y 0.245 0.245
+            return
+        }
+        via3 $x $y 1
     }
 
-    proc segment {x1 x2 y} {
-        variable rule
-        rect m2 $x1 [expr {$y - $rule(track_half)}] $x2 [expr {$y + $rule(track_half)}]
+    proc gate_contact {x y} {
+        centered poly $x $y 0.135 0.165
+        centered pc $x $y 0.085 0.085
+        centered locali $x $y 0.085 0.17
     }
 
-    proc lane {x y1 y2} {
-        variable rule
-        rect m3 [expr {$x - $rule(lane_metal)}] [expr {min($y1, $y2) - 0.2}] \
-            [expr {$x + $rule(lane_metal)}] [expr {max($y1, $y2) + 0.2}]
-        via2 $x $y1
-        via2 $x $y2
-    }
-
-    # Contacts stop short of the junctions, where crossing strips would
-    # merge them into shapes that DRC refuses.
-    proc tap_strip {kind x1 y1 x2 y2 {junctions {}}} {
+    # Tap strip with contacts along its length, stopped short of the
+    # junctions with crossing strips. Its local interconnect is cut where
+    # other lines of local interconnect cross it, and metal1 covers it only
+    # where asked for.
+    proc tap_strip {kind x1 y1 x2 y2 {junctions {}} {metal 1} {cuts {}}} {
         variable rule
         set horizontal [expr {abs($x2 - $x1) > abs($y2 - $y1)}]
         if {$kind eq "p"} {
@@ -147,28 +170,72 @@ namespace eval ::strongarm {
             set diffusion nsd
             set contact nsc
         }
-        set tap $rule(ring_half)
-        set metal $rule(ring_metal)
+        set tap $rule(tap_half)
+        set half $rule(tap_metal)
         if {$horizontal} {
             set y [expr {($y1 + $y2) / 2.0}]
             set ends [lsort -real [concat $x1 $x2 $junctions]]
             rect $diffusion $x1 [expr {$y - $tap}] $x2 [expr {$y + $tap}]
-            rect li $x1 [expr {$y - $tap}] $x2 [expr {$y + $tap}]
-            rect m1 $x1 [expr {$y - $metal}] $x2 [expr {$y + $metal}]
+            if {$metal} {
+                rect m1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+            }
         } else {
             set x [expr {($x1 + $x2) / 2.0}]
             set ends [lsort -real [concat $y1 $y2 $junctions]]
             rect $diffusion [expr {$x - $tap}] $y1 [expr {$x + $tap}] $y2
-            rect li [expr {$x - $tap}] $y1 [expr {$x + $tap}] $y2
-            rect m1 [expr {$x - $metal}] $y1 [expr {$x + $metal}] $y2
+            if {$metal} {
+                rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+            }
         }
-        foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] {
-            set a [expr {$a + 0.35}]
-            set b [expr {$b - 0.35}]
-            if {$b - $a < 0.17} {
+        # Local interconnect stops short of the strips that cross it.
+        set gap [expr {$rule(li_half) + $rule(li_space)}]
+        set pieces [list [list $x1 $x2]]
+        if {!$horizontal} {
+            set pieces [list [list $y1 $y2]]
+        }
+        foreach cut [lsort -real $cuts] {
+            set next {}
+            foreach piece $pieces {
+                lassign $piece a b
+                if {$cut + $gap <= $a || $cut - $gap >= $b} {
+                    lappend next $piece
+                    continue
+                }
+                lappend next [list $a [expr {$cut - $gap}]] [list [expr {$cut + $gap}] $b]
+            }
+            set pieces $next
+        }
+        set segments {}
+        foreach piece $pieces {
+            lassign $piece a b
+            if {$b - $a < 2 * $rule(li_half)} {
                 continue
             }
-            foreach layer [list $contact mcon] {
+            lappend segments $piece
+            if {$horizontal} {
+                rect locali $a [expr {$y - $tap}] $b [expr {$y + $tap}]
+            } else {
+                rect locali [expr {$x - $tap}] $a [expr {$x + $tap}] $b
+            }
+        }
+        set spans {}
+        foreach a [lrange $ends 0 end-1] b [lrange $ends 1 end] {
+            foreach segment $segments {
+                lassign $segment c d
+                set low [expr {max($a + 0.35, $c + 0.08)}]
+                set high [expr {min($b - 0.35, $d - 0.08)}]
+                if {$high - $low >= 0.17} {
+                    lappend spans [list $low $high]
+                }
+            }
+        }
+        foreach span $spans {
+            lassign $span a b
+            set layers [list $contact]
+            if {$metal} {
+                lappend layers mcon
+            }
+            foreach layer $layers {
                 if {$horizontal} {
                     rect $layer $a [expr {$y - $tap}] $b [expr {$y + $tap}]
                 } else {
@@ -176,15 +243,6 @@ namespace eval ::strongarm {
                 }
             }
         }
-    }
-
-    proc tap_ring {kind x1 y1 x2 y2 {side_junctions {}}} {
-        variable rule
-        set tap $rule(ring_half)
-        tap_strip $kind [expr {$x1 - $tap}] $y1 [expr {$x2 + $tap}] $y1
-        tap_strip $kind [expr {$x1 - $tap}] $y2 [expr {$x2 + $tap}] $y2
-        tap_strip $kind $x1 [expr {$y1 - $tap}] $x1 [expr {$y2 + $tap}] $side_junctions
-        tap_strip $kind $x2 [expr {$y1 - $tap}] $x2 [expr {$y2 + $tap}] $side_junctions
     }
 
     proc pin {name layer x y} {
@@ -201,7 +259,6 @@ namespace eval ::strongarm {
 namespace eval ::strongarm {
 
     # Reads the rectangles of the named layers back from a saved cell, in um.
-    # A file without a magscale line is in lambda, which is 0.01 um here.
     proc read_layers {path layers} {
         set stream [open $path r]
         set text [read $stream]
@@ -232,11 +289,12 @@ namespace eval ::strongarm {
         return $found
     }
 
-    # The kit's generator draws the device into its own cell, without gate
-    # contacts or guard ring. min_allc is set to 0 because the generator
-    # would otherwise alternate gate contacts on short fingers. A finger is
-    # centred on the origin, so its width must be a whole number of 0.01 um
-    # for both edges to lie on the 0.005 um grid.
+    # The kit's generator draws the device into its own cell with local
+    # interconnect on every strip and no metal, gate contact or guard ring.
+    # min_allc is 0 because the generator would otherwise alternate gate
+    # contacts on short fingers. A finger is centred on the origin, so its
+    # width must be a whole number of 0.01 um for both edges to lie on the
+    # 0.005 um grid.
     proc draw_device {name kind finger_width length fingers} {
         set steps [expr {round($finger_width / 0.01)}]
         if {abs($finger_width - $steps * 0.01) > 1e-6} {
@@ -250,7 +308,7 @@ namespace eval ::strongarm {
             fail "$name: length $length um is under the 0.15 um minimum"
         }
         set parameters [dict create w $finger_width l $length nf $fingers m 1 \
-            guard 0 topc 0 botc 0 min_allc 0 viagate 0 viasrc 100 viadrn 100 \
+            guard 0 topc 0 botc 0 min_allc 0 viagate 0 viasrc 0 viadrn 0 \
             diffcov 100 full_metal 1]
         load $name
         box values 0 0 0 0
@@ -269,7 +327,7 @@ namespace eval ::strongarm {
         }
         save $name
         set shapes [read_layers $name.mag \
-            [list $gate_layer $contact_layer $diffusion_layer locali metal1]]
+            [list $gate_layer $contact_layer $diffusion_layer locali]]
 
         set gates {}
         foreach shape [dict get $shapes $gate_layer] {
@@ -291,16 +349,19 @@ namespace eval ::strongarm {
             fail "$name: the generator gave [llength $gates] fingers and [llength $strips] contact strips for nf $fingers"
         }
         set reach 0.0
-        foreach layer [list $diffusion_layer $contact_layer locali metal1] {
-            foreach shape [dict get $shapes $layer] {
-                lassign $shape x1 y1 x2 y2
-                set reach [expr {max($reach, abs($x1), abs($x2))}]
-            }
+        foreach shape [dict get $shapes $diffusion_layer] {
+            lassign $shape x1 y1 x2 y2
+            set reach [expr {max($reach, abs($x1), abs($x2))}]
         }
-        return [dict create cell $name strips $strips gates $gates half $half reach $reach]
+        set overhang 0.0
+        foreach shape [dict get $shapes locali] {
+            lassign $shape x1 y1 x2 y2
+            set overhang [expr {max($overhang, abs($y1) - $half, abs($y2) - $half)}]
+        }
+        return [dict create cell $name strips $strips gates $gates half $half \
+            reach $reach overhang $overhang kind $kind]
     }
 
-    # Device of one role
     proc role_device {name role kind size} {
         variable cell
         variable device
@@ -310,175 +371,175 @@ namespace eval ::strongarm {
             [expr {[dict get $entry w] / $fingers}] [dict get $entry l] $fingers]
     }
 
-    proc reach {args} {
+    proc reach {name} {
         variable device
-        set result 0.0
-        foreach name $args {
-            set result [expr {max($result, [dict get $device $name reach])}]
-        }
-        return $result
+        return [dict get $device $name reach]
     }
 
     proc half {name} {
         variable device
         return [dict get $device $name half]
     }
+
+    proc overhang {name} {
+        variable device
+        return [dict get $device $name overhang]
+    }
 }
 
 # ------------------------------------------------------------------------------
-# Rows
+# Placed devices
 # ------------------------------------------------------------------------------
 
-# Each row has a gate edge, the diffusion edge beside its poly gate bar, and
-# a track side opposite, where metal2 tracks run at levels 1, 2 and 3.
+# A placed device is known by a key. Its strips carry nets, given from left
+# to right, and each strip's local interconnect can be drawn on towards the
+# row below or above.
 namespace eval ::strongarm {
 
-    # side is 1 when the gate bar lies above the diffusion and -1 below it.
-    proc place {key name x edge side} {
+    proc place {key name x bottom} {
         variable device
         variable placed
         set record [dict get $device $name]
-        set y [expr {$edge - $side * [dict get $record half]}]
+        set y [expr {$bottom + [dict get $record half]}]
         box values [internal $x] [internal $y] [internal $x] [internal $y]
         getcell [dict get $record cell] child 0 0
-        dict set placed $key [dict merge $record [dict create x $x y $y edge $edge side $side]]
-    }
-
-    proc strips_of {key} {
-        variable placed
-        set record [dict get $placed $key]
-        set result {}
+        set strips {}
         foreach strip [dict get $record strips] {
-            lappend result [expr {[dict get $record x] + $strip}]
+            lappend strips [expr {$x + $strip}]
         }
-        return $result
-    }
-
-    proc gates_of {key} {
-        variable placed
-        set record [dict get $placed $key]
-        set result {}
+        set gates {}
         foreach gate [dict get $record gates] {
             lassign $gate x1 x2
-            lappend result [list [expr {[dict get $record x] + $x1}] [expr {[dict get $record x] + $x2}]]
+            lappend gates [list [expr {$x + $x1}] [expr {$x + $x2}]]
         }
-        return $result
+        set top [expr {$y + [dict get $record half]}]
+        dict set placed $key [dict merge $record [dict create x $x y $y \
+            bottom $bottom top $top strips $strips gates $gates]]
     }
 
-    proc edge_of {key} {
+    proc get {key field} {
         variable placed
-        return [dict get $placed $key edge]
+        return [dict get $placed $key $field]
     }
 
-    # Strip nets counted from the axis outward: even positions carry the
-    # source net, odd positions the drain net.
-    proc nets_outward {key source drain} {
-        set strips [strips_of $key]
-        set centre [expr {([lindex $strips 0] + [lindex $strips end]) / 2.0}]
+    proc strip {key index} {
+        return [lindex [get $key strips] $index]
+    }
+
+    proc strip_count {key} {
+        return [llength [get $key strips]]
+    }
+
+    # Strip nets from the end nearest the axis outwards: even positions take
+    # the first net, odd positions the second. A device on the axis counts
+    # from its centre strip, or from its left end when it has none.
+    proc nets_outward {key first second} {
+        set strips [get $key strips]
         set count [llength $strips]
+        set x [get $key x]
         set nets {}
         for {set index 0} {$index < $count} {incr index} {
-            if {$centre < -0.001} {
+            if {abs($x) < 0.001} {
+                if {$count % 2 == 1} {
+                    set position [expr {abs($index - $count / 2)}]
+                } else {
+                    set position $index
+                }
+            } elseif {$x < 0} {
                 set position [expr {$count - 1 - $index}]
             } else {
                 set position $index
             }
-            lappend nets [expr {$position % 2 == 0 ? $source : $drain}]
+            lappend nets [expr {$position % 2 == 0 ? $first : $second}]
         }
         return $nets
     }
 
-    proc level_y {key level} {
-        variable placed
+    # Local interconnect drawn on from the end of a strip to height y
+    proc extend {key index y} {
         variable rule
-        set record [dict get $placed $key]
-        return [expr {[dict get $record edge] - [dict get $record side] * \
-            ($rule(level_first) + ($level - 1) * $rule(level_pitch))}]
+        set x [strip $key $index]
+        set low [expr {[get $key bottom] - [get $key overhang]}]
+        set high [expr {[get $key top] + [get $key overhang]}]
+        rect locali [expr {$x - $rule(li_half)}] [expr {min($low, $y)}] \
+            [expr {$x + $rule(li_half)}] [expr {max($high, $y)}]
     }
 
-    # Strips of one net to a metal2 track at height y, which runs out to the
-    # reach points. Strips are drawn on where the track lies beyond them.
-    proc track {key nets net y reach} {
-        variable placed
+    proc extend_net {key nets net y} {
+        foreach index [lsearch -all -exact $nets $net] {
+            extend $key $index $y
+        }
+    }
+
+    # Edge of the diffusion on a side, and the height of gate contacts there
+    proc edge {key side} {
+        return [get $key [expr {$side > 0 ? "top" : "bottom"}]]
+    }
+
+    proc contact_height {key side} {
         variable rule
-        set record [dict get $placed $key]
-        set low [expr {[dict get $record y] - [dict get $record half]}]
-        set high [expr {[dict get $record y] + [dict get $record half]}]
-        set points $reach
-        foreach x [strips_of $key] strip_net $nets {
-            if {$strip_net ne $net} {
-                continue
+        return [expr {[edge $key $side] + $side * $rule(contact_offset)}]
+    }
+
+    # Poly bar over all fingers on one side, out to a gate contact at x.
+    # The contact must stand clear of every strip drawn on past that side,
+    # which the caller names in busy.
+    proc bar {key side x {busy {}} {first 0} {last end}} {
+        variable rule
+        set edge [edge $key $side]
+        set gates [lrange [get $key gates] $first $last]
+        foreach index $busy {
+            set strip_x [strip $key $index]
+            if {abs($strip_x - $x) < 2 * $rule(li_half) + $rule(li_space) - 0.001} {
+                fail "$key: the gate contact at [format %.3f $x] um meets strip $index"
             }
-            lappend points $x
-            rect m1 [expr {$x - $rule(strip_half)}] [expr {min($low, $y - 0.16)}] \
-                [expr {$x + $rule(strip_half)}] [expr {max($high, $y + 0.16)}]
-            via1 $x $y
         }
-        if {[llength $points] == 0} {
-            fail "$key: no strip or reach point for $net"
+        set x1 [expr {min([lindex $gates 0 0], $x - 0.135)}]
+        set x2 [expr {max([lindex $gates end 1], $x + 0.135)}]
+        set near [expr {$edge + $side * $rule(bar_start)}]
+        set far [expr {$edge + $side * ($rule(bar_start) + $rule(bar_width))}]
+        foreach gate $gates {
+            lassign $gate a b
+            rect poly $a $edge $b $far
         }
-        set points [lsort -real $points]
-        segment [expr {[lindex $points 0] - 0.2}] [expr {[lindex $points end] + 0.2}] $y
-    }
-
-    # Supply track to both ring sides
-    proc supply_track {y x} {
-        segment [expr {-$x - 0.2}] [expr {$x + 0.2}] $y
-        via1 [expr {-$x}] $y
-        via1 $x $y
-    }
-
-    proc centre_of {key first last} {
-        set gates [gates_of $key]
-        return [expr {([lindex $gates $first 0] + [lindex $gates $last 1]) / 2.0}]
-    }
-
-    # Poly bar with one gate contact
-    proc bar {key first last x {with_via 1} {edge ""} {side ""}} {
-        variable placed
-        variable rule
-        set record [dict get $placed $key]
-        set gates [gates_of $key]
-        if {$edge eq ""} {
-            set edge [dict get $record edge]
-            set side [dict get $record side]
-        }
-        rect poly [lindex $gates $first 0] [expr {$edge + $side * $rule(poly_end)}] \
-            [lindex $gates $last 1] [expr {$edge + $side * ($rule(pad_offset) + 0.165)}]
-        set y [expr {$edge + $side * $rule(pad_offset)}]
-        gate_contact $x $y $with_via
+        rect poly $x1 $near $x2 $far
+        set y [contact_height $key $side]
+        gate_contact $x $y
         return [list $x $y]
     }
 
-    proc whole_bar {key {with_via 1}} {
-        set last [expr {[llength [gates_of $key]] - 1}]
-        return [bar $key 0 $last [centre_of $key 0 $last] $with_via]
-    }
-
-    # Gate bar on the track side of a row, beyond its tracks: the fingers
-    # are drawn on in poly from the diffusion to the bar.
-    proc far_bar {key edge} {
-        variable placed
+    # Contact position nearest the wish among the strips, the fingers and
+    # the positions one pitch beyond either end, clear of the busy strips
+    proc contact_x {key busy wish} {
         variable rule
-        set record [dict get $placed $key]
-        set side [expr {-[dict get $record side]}]
-        set end [expr {[dict get $record y] + $side * [dict get $record half]}]
-        foreach gate [gates_of $key] {
-            lassign $gate x1 x2
-            rect poly $x1 $end $x2 [expr {$edge + $side * $rule(poly_end)}]
+        set strips [get $key strips]
+        set pitch [expr {[llength $strips] > 1 ? \
+            ([lindex $strips end] - [lindex $strips 0]) / ([llength $strips] - 1) : 0.44}]
+        set pitch [expr {max($pitch, 0.44)}]
+        set candidates [concat $strips [expr {[lindex $strips 0] - $pitch}] \
+            [expr {[lindex $strips end] + $pitch}]]
+        foreach gate [get $key gates] {
+            lappend candidates [expr {([lindex $gate 0] + [lindex $gate 1]) / 2.0}]
         }
-        set last [expr {[llength [gates_of $key]] - 1}]
-        return [bar $key 0 $last [centre_of $key 0 $last] 1 $edge $side]
-    }
-
-    # Depth on the track side
-    proc zone_depth {names levels} {
-        variable rule
-        set depth [expr {$rule(level_first) + ($levels - 1) * $rule(level_pitch) + 0.16}]
-        foreach name $names {
-            set depth [expr {max($depth, 2.0 * [half $name] + $rule(poly_end))}]
+        set best ""
+        foreach x $candidates {
+            set clear 1
+            foreach index $busy {
+                if {abs([strip $key $index] - $x) < 2 * $rule(li_half) + $rule(li_space) - 0.001} {
+                    set clear 0
+                }
+            }
+            if {!$clear} {
+                continue
+            }
+            if {$best eq "" || abs($x - $wish) < abs($best - $wish) - 0.001} {
+                set best $x
+            }
         }
-        return $depth
+        if {$best eq ""} {
+            fail "$key: no room for a gate contact"
+        }
+        return $best
     }
 }
 
@@ -500,8 +561,8 @@ proc ::strongarm::read_sizes {} {
         }
     }
     set fingers [dict get $size input nf]
-    if {$fingers % 2 != 0} {
-        fail "size(input): nf must be even for the cross-quad, not $fingers"
+    if {$fingers % 2 != 0 || $fingers < 4} {
+        fail "size(input): nf must be even and at least 4 for the cross-quad, not $fingers"
     }
     return $size
 }
@@ -534,131 +595,243 @@ proc ::strongarm::make_devices {size} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Columns are x positions right of the axis; the left half is their mirror
-# image. Left of the axis is the INP side: integration_p, latch_p, OUTP.
+# Columns are x positions right of the axis, on the INN side; the INP side
+# is their mirror image. The latch NMOS sits over the upper input row with
+# its inner source strip on the row's innermost drain strip, and the latch
+# PMOS, reset switches and output inverter stand in columns above it.
 proc ::strongarm::plan_columns {} {
     variable rule
     variable device
     variable column
 
     # Input pair
-    set column(dummy) [expr {[lindex [dict get $device input_row strips] end] + 0.145 + \
-        $rule(diffusion_gap) + 0.145 - [lindex [dict get $device input_dummy strips] 0]}]
-    set column(gate_lane) $rule(gate_lane)
-    set column(tail_lane) [expr {$column(gate_lane) + 2 * $rule(lane_half)}]
+    set strips [dict get $device input_row strips]
+    set fingers [expr {[llength $strips] - 1}]
+    set half_fingers [expr {$fingers / 2}]
+    set drains {}
+    for {set index [expr {$half_fingers + 1}]} {$index <= $fingers} {incr index} {
+        if {abs($index - $half_fingers) % 2 == 1} {
+            lappend drains [lindex $strips $index]
+        }
+    }
+    set column(drain_inner) [lindex $drains 0]
+    set column(drain_outer) [lindex $drains end]
 
-    # Latch rows. The axis lane widens where the latch bridge needs room or
-    # the integration lane would come within a lane of the tail lane.
-    set latch_half [reach latch_n latch_p]
-    set reset_room [expr {2 * [reach reset_latch] + $rule(device_gap) + 2 * [reach reset_int]}]
-    set axis_half [expr {max($rule(lane_half), \
-        $rule(latch_bridge) + 0.2 + $rule(clearance) + 0.245 - $latch_half, \
-        $column(tail_lane) + 2 * $rule(lane_half) - \
-        (2 * $latch_half + 3 * $rule(lane_half) + $reset_room))}]
-    set column(latch)       [expr {$axis_half + $latch_half}]
-    set column(drain_lane)  [expr {$column(latch) + $latch_half + $rule(lane_half)}]
-    set column(reset_latch) [expr {$column(drain_lane) + $rule(lane_half) + [reach reset_latch]}]
-    set column(reset_int)   [expr {$column(reset_latch) + [reach reset_latch] + \
-                                   $rule(device_gap) + [reach reset_int]}]
-    set column(int_lane)    [expr {$column(reset_int) + [reach reset_int] + $rule(lane_half)}]
-    set output_half [reach output_n output_p]
-    set column(output)      [expr {$column(int_lane) + $rule(lane_half) + $output_half}]
-    set column(output_lane) [expr {$column(output) + $output_half + $rule(lane_half)}]
+    # The lower row's gate contacts stand beyond its outer strips, clear of
+    # the dummies' gates, and the input lanes beyond those contacts.
+    set column(row_contact) [expr {[lindex $strips end] + 2 * $rule(li_half) + $rule(li_space)}]
+    set gate [lindex [dict get $device input_dummy gates] 0]
+    set gate_half [expr {([lindex $gate 1] - [lindex $gate 0]) / 2.0}]
+    set column(dummy) [expr {max([reach input_row] + $rule(diffusion_gap) + [reach input_dummy], \
+        $column(row_contact) + 0.135 + $rule(poly_space) + $gate_half)}]
+    set column(lane) [expr {max($column(dummy), $column(row_contact) + 0.165 + 0.3 + $rule(m3_half))}]
 
-    # Clock buffer
-    set column(clock_bar_lane) [expr {[reach clock_first_n clock_first_p \
-        clock_second_n clock_second_p] + $rule(lane_half)}]
-    set column(clock_lane) [expr {$column(clock_bar_lane) + 2 * $rule(lane_half)}]
+    # Latch NMOS, aligned where the axis leaves room
+    set inner [lindex [dict get $device latch_n strips] 0]
+    set column(latch) [expr {max($column(drain_inner) - $inner, \
+        $rule(diffusion_gap) / 2.0 + max([reach latch_n], [reach latch_p]))}]
+
+    # Integration reset switch beside the latch PMOS, output inverters
+    # beyond it
+    set column(reset_int) [expr {$column(latch) + [reach latch_p] + \
+        $rule(diffusion_gap) + [reach reset_int]}]
+    set column(output) [expr {max($column(reset_int) + [reach reset_int], \
+        $column(latch) + [reach latch_n]) + $rule(diffusion_gap) + \
+        max([reach output_p], [reach output_n])}]
+
+    # The reset switch of the latch output has its outer strip on the
+    # latch PMOS drain.
+    set latch_strips [dict get $device latch_p strips]
+    set drain [expr {$column(latch) + [lindex $latch_strips 1]}]
+    set reset_strips [dict get $device reset_latch strips]
+    set column(reset_latch) [expr {$drain - [lindex $reset_strips 1]}]
+    set column(reset_latch) [expr {max($column(reset_latch), \
+        $rule(diffusion_gap) / 2.0 + [reach reset_latch])}]
 
     # Ring sides
-    set pmos_edge [expr {max($column(output_lane), $column(clock_lane)) + $rule(lane_half)}]
-    set nmos_edge [expr {max($column(output_lane) + $rule(lane_half), \
-        $column(dummy) + [reach input_dummy] + $rule(device_gap), \
-        [reach tail] + $rule(device_gap))}]
-    set column(pring) [expr {max($pmos_edge + 0.1 + $rule(ring_half) + $rule(ring_to_ring), \
-        $nmos_edge + 0.1 + $rule(ring_half))}]
-    set column(nring) [expr {$column(pring) - $rule(ring_to_ring)}]
+    set nmos [expr {max($column(dummy) + [reach input_dummy], \
+        $column(output) + [reach output_n], [reach tail])}]
+    set pmos [expr {$column(output) + [reach output_p]}]
+    set column(nring) [expr {$pmos + $rule(tap_clearance) + $rule(tap_half)}]
+    set column(pring) [expr {max($nmos + $rule(tap_clearance) + $rule(tap_half), \
+        $column(nring) + $rule(ring_to_ring))}]
 }
 
-# Rows from the bottom up
+# Rows from the bottom up, with each device placed as its row is set
 proc ::strongarm::plan_rows {} {
     variable rule
     variable column
     variable height
 
-    # NMOS core
+    # Tail, with the crossing of INP and INN over it and under the gate
+    # contact's landings
     set height(pring_bottom) 0.0
-    set edge [expr {$height(pring_bottom) + $rule(ring_pad)}]
-    place tail tail 0.0 $edge -1
-    set lower [expr {$edge + [zone_depth tail 2] + $rule(clearance) + [zone_depth input_row 3]}]
-    set upper [expr {$lower + $rule(gate_gap)}]
-    foreach {key edge side} [list lower $lower 1 upper $upper -1] {
-        place $key input_row 0.0 $edge $side
-        place ${key}_dummy_left input_dummy [expr {-$column(dummy)}] $edge $side
-        place ${key}_dummy_right input_dummy $column(dummy) $edge $side
-    }
-    set edge [expr {$upper + [zone_depth input_row 3] + $rule(clearance) + \
-        [zone_depth {latch_n output_n} 2]}]
-    foreach {key name x} [list latch_n_p latch_n -$column(latch) latch_n_n latch_n $column(latch) \
-            output_n_p output_n -$column(output) output_n_n output_n $column(output)] {
-        place $key $name $x $edge 1
-    }
-    set height(latch_edge) $edge
+    set height(bottom) [expr {$height(pring_bottom) - $rule(tap_metal)}]
+    set landing [expr {0.245 + 0.3 + $rule(m3_half)}]
+    set tail [expr {2 * [half tail]}]
+    set bottom [expr {max($height(pring_bottom) + $rule(tap_half) + $rule(tap_clearance), \
+        $height(pring_bottom) + $landing + $rule(run_pitch) - $rule(contact_offset) - $tail)}]
+    place tail tail 0.0 $bottom
+    set height(inn) [expr {[contact_height tail 1] - $landing}]
+    set height(inp) [expr {$height(inn) - $rule(run_pitch)}]
 
-    # PMOS core between the lower p-tap strip and the n-tap ring
-    set height(pstrip_lower) [expr {$edge + $rule(ring_pad)}]
-    set height(nring_bottom) [expr {$height(pstrip_lower) + $rule(ring_to_ring)}]
-    set edge [expr {$height(nring_bottom) + $rule(ring_pad)}]
-    foreach {key name x} [list \
-            latch_p_p latch_p -$column(latch) latch_p_n latch_p $column(latch) \
-            reset_latch_p reset_latch -$column(reset_latch) \
-            reset_latch_n reset_latch $column(reset_latch) \
-            reset_int_p reset_int -$column(reset_int) reset_int_n reset_int $column(reset_int) \
-            output_p_p output_p -$column(output) output_p_n output_p $column(output)] {
-        place $key $name $x $edge -1
+    # Tail bus between the tail's gate contact and the lower row's
+    set height(tail_contact) [contact_height tail 1]
+    set height(bus) [expr {$height(tail_contact) + $rule(contact_reach) - $rule(contact_offset) + \
+        $rule(li_space) + $rule(li_half)}]
+    set bottom [expr {$height(bus) + $rule(li_half) + $rule(bar_start) + $rule(bar_width)}]
+    place lower input_row 0.0 $bottom
+    place lower_dummy_left input_dummy -$column(dummy) $bottom
+    place lower_dummy_right input_dummy $column(dummy) $bottom
+
+    # Integration tracks over the rows' facing ends, which stand just far
+    # enough apart for the poly ends of their fingers
+    set height(track_low) [expr {[get lower top] + 0.01}]
+    set height(track_high) [expr {$height(track_low) + $rule(track_pitch)}]
+    set bottom [expr {max($height(track_high) + 0.01, \
+        [get lower top] + 2 * $rule(bar_start) + $rule(poly_space))}]
+    place upper input_row 0.0 $bottom
+    place upper_dummy_left input_dummy -$column(dummy) $bottom
+    place upper_dummy_right input_dummy $column(dummy) $bottom
+
+    # Latch NMOS over the source bar, and output NMOS level with it at the
+    # top. The bar lies just over the upper row's gate bar unless it would
+    # meet that row's gate contacts.
+    set bar [source_bar]
+    set top [get upper top]
+    set contact_x [expr {-[upper_contact_x]}]
+    set clear [expr {2 * $rule(li_half) + $rule(li_space) - 0.001}]
+    if {$contact_x > [lindex $bar 1] + $clear || $contact_x < [lindex $bar 0] - $clear} {
+        set height(source_bar) [expr {$top + $rule(bar_start) + $rule(bar_width) + 0.02}]
+    } else {
+        set height(source_bar) [expr {$top + $rule(contact_reach) + $rule(li_space)}]
     }
-    set height(pmos_edge) $edge
+    set bottom [expr {$height(source_bar) + 2 * $rule(li_half) + $rule(li_space) + \
+        [overhang latch_n]}]
+    place latch_n_p latch_n -$column(latch) $bottom
+    place latch_n_n latch_n $column(latch) $bottom
+    set top [get latch_n_p top]
+    set bottom [expr {$top - 2 * [half output_n]}]
+    place output_n_p output_n -$column(output) $bottom
+    place output_n_n output_n $column(output) $bottom
 
-    # The reset switches take their gate contacts above the row, clear of
-    # its tracks and of the screen over them, so that the clock track stays
-    # out of the latch channel.
-    set height(reset_bar) [expr {$edge + max(2 * [half reset_latch], 2 * [half reset_int], \
-        $rule(level_first) + $rule(level_pitch) + 0.16 + 0.2)}]
-    set depth [expr {max([zone_depth {latch_p reset_latch reset_int output_p} 2], \
-        $height(reset_bar) - $edge + $rule(bar_extent))}]
+    # Ring gap: the p-tap strip closing the NMOS ring, then the n-tap ring
+    set reach [expr {$rule(contact_reach) + $rule(li_space) + $rule(tap_half)}]
+    set height(pstrip) [expr {$top + $reach}]
+    set height(nring_bottom) [expr {$height(pstrip) + $rule(ring_to_ring)}]
+    set bottom [expr {$height(nring_bottom) + $reach}]
+    place latch_p_p latch_p -$column(latch) $bottom
+    place latch_p_n latch_p $column(latch) $bottom
+    place reset_int_p reset_int -$column(reset_int) $bottom
+    place reset_int_n reset_int $column(reset_int) $bottom
+    place output_p_p output_p -$column(output) $bottom
+    place output_p_n output_p $column(output) $bottom
 
-    # Clock buffer: both PMOS inside the n-tap ring, both NMOS above it
-    set edge [expr {$edge + $depth + $rule(clearance) + [zone_depth clock_second_p 2]}]
-    place clock_second_p clock_second_p 0.0 $edge 1
-    set edge [expr {$edge + $rule(bar_extent) + $rule(clearance) + [zone_depth clock_first_p 2]}]
-    place clock_first_p clock_first_p 0.0 $edge 1
-    set height(nring_top) [expr {$edge + $rule(ring_pad)}]
-    set height(pstrip_upper) [expr {$height(nring_top) + $rule(ring_to_ring)}]
-    set edge [expr {$height(pstrip_upper) + $rule(ring_pad)}]
-    place clock_first_n clock_first_n 0.0 $edge -1
-    set edge [expr {$edge + [zone_depth clock_first_n 2] + $rule(clearance) + $rule(bar_extent)}]
-    place clock_second_n clock_second_n 0.0 $edge -1
-    set height(pring_top) [expr {$edge + [zone_depth clock_second_n 2] + \
-        $rule(clearance) + $rule(ring_half)}]
-    set height(bottom) [expr {$height(pring_bottom) - $rule(ring_metal) - 0.4}]
-    set height(top) [expr {$height(pring_top) + $rule(ring_metal) + 0.4}]
+    # Latch reset switches over the latch PMOS, clear of its fingers
+    set bottom [expr {[get latch_p_p top] + 2 * $rule(bar_start) + $rule(poly_space)}]
+    place reset_latch_p reset_latch -$column(reset_latch) $bottom
+    place reset_latch_n reset_latch $column(reset_latch) $bottom
+    set height(clock_line) [contact_height reset_latch_p 1]
+
+    # n-tap ring top
+    set top [expr {max([get reset_latch_p top], [get reset_int_p top])}]
+    set height(nring_top) [expr {max($top + $reach, \
+        [get output_p_p top] + $rule(tap_clearance) + $rule(tap_half))}]
+
+    # Clock buffer: the second inverter's PMOS, the first inverter's PMOS,
+    # the n-well edge, the first inverter's NMOS, the second's NMOS
+    set bottom [expr {$height(nring_top) + $rule(tap_half) + $rule(tap_clearance)}]
+    place clock_second_p clock_second_p 0.0 $bottom
+    # The second inverter's gate contacts sit right over the first
+    # inverter's drain strips, so the rows stand far enough apart for the
+    # contact pads to clear the shared gate's poly ends beside them.
+    set clearance [expr {max($rule(contact_reach) + $rule(li_space) + [get clock_second_p overhang], \
+        $rule(contact_offset) + 0.165 + $rule(bar_start) + $rule(poly_space))}]
+    place clock_first_p clock_first_p 0.0 [expr {[get clock_second_p top] + $clearance}]
+    set height(well_top) [expr {[get clock_first_p top] + $rule(well_over_pdiff)}]
+    set bottom [expr {max([get clock_first_p top] + $rule(edge_gap), \
+        $height(well_top) + $rule(ndiff_to_well))}]
+    place clock_first_n clock_first_n 0.0 $bottom
+    place clock_second_n clock_second_n 0.0 [expr {[get clock_first_n top] + $clearance}]
+    set height(pring_top) [expr {[get clock_second_n top] + $rule(tap_clearance) + $rule(tap_half)}]
+    set height(top) [expr {$height(pring_top) + $rule(tap_metal)}]
 }
 
-# The p-tap ring round the cell is cut by two p-tap strips into closed rings
-# round the NMOS core and the clock buffer NMOS. The n-tap ring closes round
-# all PMOS in the one n-well.
+# Span on the INN side of the bar that joins the upper row's drains to the
+# latch NMOS sources
+proc ::strongarm::source_bar {} {
+    variable device
+    variable column
+    set row [dict get $device input_row strips]
+    set half_fingers [expr {([llength $row] - 1) / 2}]
+    set xs {}
+    for {set index [expr {$half_fingers + 1}]} {$index < [llength $row]} {incr index} {
+        if {abs($index - $half_fingers) % 2 == 1} {
+            lappend xs [lindex $row $index]
+        }
+    }
+    set strips [dict get $device latch_n strips]
+    for {set index 0} {$index < [llength $strips]} {incr index 2} {
+        lappend xs [expr {$column(latch) + [lindex $strips $index]}]
+    }
+    set xs [lsort -real $xs]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
+# Gate contact of the upper row's INP half: over its outermost tail strip
+proc ::strongarm::upper_contact_x {} {
+    variable device
+    set row [dict get $device input_row strips]
+    set half_fingers [expr {([llength $row] - 1) / 2}]
+    return [lindex $row [expr {$half_fingers % 2}]]
+}
+
+# ------------------------------------------------------------------------------
+# Rings
+# ------------------------------------------------------------------------------
+
+# The p-tap ring round the cell is closed round the NMOS core by a p-tap
+# strip, and the n-tap ring closes round the PMOS core. The strips between
+# the cores carry no metal1, because the latch outputs run over them in
+# metal1, and the n-tap ring's top carries none, to keep it off the clock
+# line under it.
 proc ::strongarm::draw_rings {} {
     variable rule
     variable column
     variable height
-    set well [expr {$rule(ring_half) + $rule(well_over_tap)}]
+    variable crossing
+    set tap $rule(tap_half)
+
+    # n-well over the n-tap ring and the clock PMOS
+    set well [expr {$tap + $rule(well_over_tap)}]
     rect nwell [expr {-$column(nring) - $well}] [expr {$height(nring_bottom) - $well}] \
         [expr {$column(nring) + $well}] [expr {$height(nring_top) + $well}]
-    tap_ring n -$column(nring) $height(nring_bottom) $column(nring) $height(nring_top)
-    tap_ring p -$column(pring) $height(pring_bottom) $column(pring) $height(pring_top) \
-        [list $height(pstrip_lower) $height(pstrip_upper)]
-    foreach y [list $height(pstrip_lower) $height(pstrip_upper)] {
-        tap_strip p -$column(pring) $y $column(pring) $y
+    set clock [expr {max([reach clock_second_p], [reach clock_first_p]) + $rule(well_over_pdiff)}]
+    rect nwell -$clock $height(nring_top) $clock $height(well_top)
+
+    # n-tap ring
+    set x $column(nring)
+    set cuts {}
+    foreach x1 $crossing {
+        lappend cuts $x1 [expr {-$x1}]
+    }
+    tap_strip n [expr {-$x - $tap}] $height(nring_bottom) [expr {$x + $tap}] \
+        $height(nring_bottom) {} 0 $cuts
+    tap_strip n [expr {-$x - $tap}] $height(nring_top) [expr {$x + $tap}] $height(nring_top) {} 0
+    foreach side [list -$x $x] {
+        tap_strip n $side [expr {$height(nring_bottom) - $tap}] $side \
+            [expr {$height(nring_top) + $tap}]
+    }
+
+    # p-tap ring and strip
+    set x $column(pring)
+    foreach y [list $height(pring_bottom) $height(pring_top)] {
+        tap_strip p [expr {-$x - $tap}] $y [expr {$x + $tap}] $y
+    }
+    tap_strip p -$x $height(pstrip) $x $height(pstrip) {} 0 $cuts
+    foreach side [list -$x $x] {
+        tap_strip p $side [expr {$height(pring_bottom) - $tap}] $side \
+            [expr {$height(pring_top) + $tap}] [list $height(pstrip)]
     }
 }
 
@@ -666,353 +839,505 @@ proc ::strongarm::draw_rings {} {
 # Tail and input pair
 # ------------------------------------------------------------------------------
 
+# The tail's drain strips rise to a bus under the lower input row, and its
+# gate contact on the axis takes clock_internal from metal4.
 proc ::strongarm::draw_tail {} {
-    variable column
-    variable pad
+    variable rule
+    variable height
+    variable contact
     set nets [nets_outward tail VSS tail]
-    track tail $nets VSS [level_y tail 1] [list -$column(pring) $column(pring)]
-    via1 -$column(pring) [level_y tail 1]
-    via1 $column(pring) [level_y tail 1]
-    track tail $nets tail [level_y tail 2] [list -$column(tail_lane) $column(tail_lane)]
-    dict set pad tail [whole_bar tail]
+    extend_net tail $nets VSS $height(pring_bottom)
+    extend_net tail $nets tail [expr {$height(bus) + $rule(li_half)}]
+    set busy [lsearch -all -exact $nets tail]
+    set x [contact_x tail $busy 0.0]
+    dict set contact tail [bar tail 1 $x $busy]
 }
 
 # Cross-quad: the lower row has INN on the left and INP on the right, the
 # upper row the other way round. Strips at an even distance from the centre
 # strip carry the tail, odd ones the drain of their half.
-proc ::strongarm::draw_input_pair {fingers} {
+proc ::strongarm::quad_nets {key} {
+    set count [strip_count $key]
+    set half_fingers [expr {($count - 1) / 2}]
+    if {$key eq "lower"} {
+        lassign {integration_n integration_p} left right
+    } else {
+        lassign {integration_p integration_n} left right
+    }
+    set nets {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {abs($index - $half_fingers) % 2 == 0} {
+            lappend nets tail
+        } else {
+            lappend nets [expr {$index < $half_fingers ? $left : $right}]
+        }
+    }
+    return $nets
+}
+
+proc ::strongarm::draw_input_pair {} {
     variable rule
     variable column
     variable height
-    variable pad
-    set half_fingers [expr {$fingers / 2}]
-    set last [expr {$fingers - 1}]
-    foreach {key left right} {lower integration_n integration_p upper integration_p integration_n} {
-        set nets {}
-        for {set index 0} {$index <= $fingers} {incr index} {
-            if {abs($index - $half_fingers) % 2 == 0} {
-                lappend nets tail
+    variable contact
+    set lower [quad_nets lower]
+    set upper [quad_nets upper]
+    set count [llength $lower]
+    set half_fingers [expr {($count - 1) / 2}]
+    set low $height(track_low)
+    set high $height(track_high)
+    set middle [expr {($low + $high) / 2.0}]
+
+    # Tail strips run down to the bus and up through the gap to the upper row.
+    foreach index [lsearch -all -exact $lower tail] {
+        extend lower $index [expr {$height(bus) - $rule(li_half)}]
+        extend lower $index [get upper bottom]
+    }
+    set xs {}
+    foreach key {tail lower} nets [list [nets_outward tail VSS tail] $lower] {
+        foreach index [lsearch -all -exact $nets tail] {
+            lappend xs [strip $key $index]
+        }
+    }
+    set xs [lsort -real $xs]
+    li_wire [lindex $xs 0] $height(bus) [lindex $xs end] $height(bus)
+
+    # Lower row drains up to the low track. Upper row drains rise to the
+    # source bar, and the innermost of each half also drops to the high track.
+    foreach index [lsearch -all -glob $lower integration_*] {
+        extend lower $index [expr {$low + $rule(li_half)}]
+        mcon [strip lower $index] $low
+    }
+    foreach index [lsearch -all -glob $upper integration_*] {
+        extend upper $index [expr {$height(source_bar) + 2 * $rule(li_half)}]
+    }
+    set inner $column(drain_inner)
+    foreach x [list -$inner $inner] {
+        set index [lsearch -real [get upper strips] $x]
+        extend upper $index [expr {$high - $rule(li_half)}]
+        mcon $x $high
+    }
+
+    # Tracks. integration_n runs in metal1 from the lower left drains to the
+    # innermost upper right drain, stepping up on the axis; integration_p
+    # makes the mirror-image run and crosses over it in metal2.
+    set outer $column(drain_outer)
+    set reach $rule(crossing_reach)
+    set half $rule(m1_half)
+    wire m1 $half -$reach $low 0.0 $low 0.0 $high $reach $high
+    foreach {x1 x2 y pad} [list $reach $outer $low 0.16 -$reach -$inner $high 0.16 \
+            -$reach -$outer $low 0.145 $reach $inner $high 0.145] {
+        if {abs($x2 - $x1) < 0.5} {
+            rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - $pad}] \
+                [expr {max($x1, $x2) + 0.13}] [expr {$y + $pad}]
+        } else {
+            wire m1 $half $x1 $y $x2 $y
+        }
+    }
+    via1 $reach $low
+    via1 -$reach $high
+    wire m2 0.14 $reach $low $reach $middle -$reach $middle -$reach $high
+
+    # Gate bars: the lower row's on its lower side, contacted beyond its
+    # outer strips, the upper row's on its upper side, over its outermost
+    # tail strips.
+    set contact_x [upper_contact_x]
+    foreach key {lower upper} side {-1 1} {
+        if {$key eq "lower"} {
+            set busy [lsearch -all -exact $lower tail]
+            set xs [list -$column(row_contact) $column(row_contact)]
+        } else {
+            set busy [lsearch -all -glob $upper integration_*]
+            set xs [list $contact_x [expr {-$contact_x}]]
+        }
+        foreach half_name {left right} first [list 0 $half_fingers] \
+                last [list [expr {$half_fingers - 1}] [expr {$count - 2}]] x $xs {
+            dict set contact ${key}_$half_name [bar $key $side $x $busy $first $last]
+        }
+    }
+
+    draw_dummies
+    draw_inputs
+}
+
+# Dummies: gate contact beyond the outer strip, everything tied by local
+# interconnect to the ring side
+proc ::strongarm::draw_dummies {} {
+    variable rule
+    variable column
+    variable height
+    variable device
+    set gate [lindex [dict get $device output_n gates] 0]
+    set output_edge [expr {$column(output) + ([lindex $gate 1] - [lindex $gate 0]) / 2.0}]
+    foreach row {lower upper} side {-1 1} {
+        foreach end {left right} sign {-1 1} {
+            set key ${row}_dummy_$end
+            set y [contact_height $key $side]
+            set strips [get $key strips]
+            set outer [expr {$sign < 0 ? [lindex $strips 0] : [lindex $strips end]}]
+            set inner [expr {$sign < 0 ? [lindex $strips end] : [lindex $strips 0]}]
+
+            # The lower dummies tie off under their gate contacts, clear of
+            # the row's own contacts; the upper ones keep their gate contacts
+            # clear of the output NMOS gate above.
+            set x [expr {abs($outer) + 0.44}]
+            if {$row eq "lower"} {
+                set tie [expr {$y - 2 * $rule(li_half) - $rule(li_space) - $rule(li_half)}]
             } else {
-                lappend nets [expr {$index < $half_fingers ? $left : $right}]
+                set tie $y
+                if {$x - 0.135 < $output_edge + $rule(poly_space)} {
+                    set x [expr {$output_edge + $rule(poly_space) + 0.135}]
+                }
             }
-        }
-        dict set quad_nets $key $nets
-    }
-
-    # Drain tracks run over the whole pair and as far as the gate tracks,
-    # even in the upper row where each half could stop at the axis, and the
-    # upper row has them in the opposite order. Each integration node then
-    # has one track beside the gate channel and one further off, and runs
-    # beside INP and INN for the same length.
-    set x_end $column(gate_lane)
-    foreach key {lower upper} {
-        foreach {first final} [list 0 [expr {$half_fingers - 1}] $half_fingers $last] {
-            set x_end [expr {max($x_end, abs([centre_of $key $first $final]) + 0.16)}]
-        }
-    }
-    set x_end [expr {$x_end + 0.2}]
-    set x_far $x_end
-    foreach x [strips_of lower] net [dict get $quad_nets lower] {
-        if {$net ne "tail"} {
-            set x_far [expr {max($x_far, abs($x))}]
-        }
-    }
-    foreach {key first second} {lower integration_p integration_n upper integration_n integration_p} {
-        set nets [dict get $quad_nets $key]
-        foreach net [list $first $second] level {1 2} {
-            set sign [expr {$net eq "integration_p" ? -1 : 1}]
-            track $key $nets $net [level_y $key $level] \
-                [list [expr {$sign * $column(int_lane)}] [expr {-$sign * $x_far}]]
+            set x [expr {$sign * $x}]
+            if {$row eq "lower"} {
+                set upper [string map {lower upper} $key]
+                set join [expr {[get $upper bottom] - [get $upper overhang] - \
+                    $rule(li_space) - $rule(li_half)}]
+                for {set index 0} {$index < [llength $strips]} {incr index} {
+                    extend $key $index [expr {$join + $rule(li_half)}]
+                }
+                li_wire $inner $join $outer $join
+                extend $key [lsearch -real $strips $outer] $tie
+            } else {
+                for {set index 0} {$index < [llength $strips]} {incr index} {
+                    extend $key $index $tie
+                }
+            }
+            bar $key $side $x
+            li_wire $x $y $x $tie
+            set height(tie_$row) $tie
+            set start [expr {$row eq "lower" ? $outer : $inner}]
+            li_wire $start $tie [expr {$sign * $column(pring)}] $tie
         }
     }
+}
 
-    # The tail tracks run out past the integration lanes, where they screen
-    # the integration tracks from the rows beyond, the tail transistor below
-    # and the latch NMOS above, which differ.
-    foreach key {lower upper} {
-        track $key [dict get $quad_nets $key] tail [level_y $key 3] \
-            [list [expr {-$column(int_lane) - 0.4}] [expr {$column(int_lane) + 0.4}]]
-    }
-
-    # Dummy gates and strips to the ring
-    foreach key {lower upper} {
-        foreach dummy [list ${key}_dummy_left ${key}_dummy_right] direction {-1 1} {
-            lassign [whole_bar $dummy 0] x y
-            set edge [edge_of $dummy]
-            set strips [strips_of $dummy]
-            set inner [lindex $strips [expr {$direction < 0 ? 1 : 0}]]
-            set outer [lindex $strips [expr {$direction < 0 ? 0 : 1}]]
-            rect m1 [expr {$inner - $direction * $rule(strip_half)}] $edge \
-                [expr {$outer + $direction * $rule(strip_half)}] \
-                [expr {$y + ($y > $edge ? 1 : -1) * 0.145}]
-            rect m1 $inner [expr {$y - $rule(ring_metal)}] \
-                [expr {$direction * $column(pring)}] [expr {$y + $rule(ring_metal)}]
+# INP and INN. Each takes its upper row contact out to a metal3 lane over
+# the dummies and down to its pin, and its lower row contact down beside the
+# rows to a run over the tail transistor, where the two cross.
+proc ::strongarm::draw_inputs {} {
+    variable rule
+    variable column
+    variable height
+    variable contact
+    set lane $column(lane)
+    foreach net {INP INN} sign {-1 1} upper {upper_left upper_right} lower {lower_right lower_left} {
+        lassign [dict get $contact $upper] x y
+        stack $x $y m1
+        wire m1 $rule(m1_half) $x $y [expr {$sign * $lane}] $y
+        via1 [expr {$sign * $lane}] $y
+        via2 [expr {$sign * $lane}] $y
+        wire m3 $rule(m3_half) [expr {$sign * $lane}] $y [expr {$sign * $lane}] $height(bottom)
+        lassign [dict get $contact $lower] x y
+        if {$net eq "INP"} {
+            stack $x $y m2
+            wire m2 $rule(m2_half) $x $y $x $height(inp) [expr {$sign * $lane}] $height(inp)
+            via2 [expr {$sign * $lane}] $height(inp)
+        } else {
+            stack $x $y m2
+            wire m2 $rule(m2_half) $x $y $x $height(inn)
+            via2 $x $height(inn)
+            wire m3 $rule(m3_half) $x $height(inn) [expr {$sign * $lane}] $height(inn)
         }
-        dict set gate_pads $key left [bar $key 0 [expr {$half_fingers - 1}] \
-            [centre_of $key 0 [expr {$half_fingers - 1}]]]
-        dict set gate_pads $key right [bar $key $half_fingers $last \
-            [centre_of $key $half_fingers $last]]
-    }
-
-    # Gate tracks. INP runs on the upper track left of the axis and on the
-    # lower one right of it, INN the other way round.
-    lassign [dict get $gate_pads lower left] x_inn_low y_low
-    lassign [dict get $gate_pads lower right] x_inp_low -
-    lassign [dict get $gate_pads upper left] x_inp_high y_high
-    lassign [dict get $gate_pads upper right] x_inn_high -
-    if {min(-$x_inn_low, $x_inp_low, -$x_inp_high, $x_inn_high) < 0.475} {
-        fail "size(input): nf $fingers leaves the gate contacts too close to the axis for the INP and INN crossing; nf 4 or more leaves room"
-    }
-    set bridge $rule(gate_bridge)
-    segment -$x_end [expr {max($x_inp_high + 0.16, -$bridge + 0.185)}] $y_high
-    via2 -$bridge $y_high
-    rect m3 [expr {-$bridge - 0.165}] [expr {$y_high - 0.165}] 0.2 [expr {$y_high + 0.165}]
-    rect m3 -0.2 [expr {$y_low - 0.165}] 0.2 [expr {$y_high + 0.165}]
-    rect m3 -0.2 [expr {$y_low - 0.165}] [expr {$bridge + 0.165}] [expr {$y_low + 0.165}]
-    via2 $bridge $y_low
-    segment [expr {min($bridge - 0.185, $x_inp_low - 0.16)}] $x_end $y_low
-    segment -$x_end 0.14 $y_low
-    rect m2 -0.14 $y_low 0.14 $y_high
-    segment -0.14 $x_end $y_high
-
-    # INP and INN lanes down to the bottom edge
-    foreach x [list -$column(gate_lane) $column(gate_lane)] {
-        via2 $x $y_high
-        rect m3 [expr {$x - $rule(lane_metal)}] $height(bottom) \
-            [expr {$x + $rule(lane_metal)}] [expr {$y_high + 0.2}]
     }
 }
 
 # ------------------------------------------------------------------------------
-# Latch rows
+# Latch, reset switches and output inverters
 # ------------------------------------------------------------------------------
 
-proc ::strongarm::draw_latch_rows {} {
+# Each half crosses the ring gap with five lines of local interconnect,
+# which pass the tap strips through gaps in their local interconnect: the
+# cross-coupled gates, the latch output, the output inverter's gates, its
+# output and the integration node's reset connection. The latch outputs
+# cross the axis in metal1 over the tap strips.
+proc ::strongarm::draw_latch {} {
+    variable rule
     variable column
     variable height
-    variable pad
+    variable contact
+    variable crossing
+    set half $rule(m1_half)
+    set crossing {}
 
-    # Latch NMOS and output NMOS
-    foreach {side sign latch_net int_net output_net} {
-            p -1 latch_p integration_p OUTP
-            n  1 latch_n integration_n OUTN} {
+    foreach side {p n} sign {-1 1} latch {latch_p latch_n} integration {integration_p integration_n} \
+            output {OUTP OUTN} {
+        set low [contact_height latch_n_$side 1]
+        set high [contact_height latch_p_$side -1]
+
+        # Latch NMOS: sources down to the bar over the upper row's drains,
+        # the outer source up to the reset connection, drains up to the
+        # latch PMOS
         set key latch_n_$side
-        set nets [nets_outward $key $int_net $latch_net]
-        track $key $nets $latch_net [level_y $key 1] [list [expr {$sign * $column(drain_lane)}]]
-        track $key $nets $int_net [level_y $key 2] [list [expr {$sign * $column(int_lane)}]]
-        dict set pad $key [whole_bar $key]
-        set key output_n_$side
-        set nets [nets_outward $key VSS $output_net]
-        track $key $nets $output_net [level_y $key 1] [list [expr {$sign * $column(output_lane)}]]
-        track $key $nets VSS [level_y $key 2] [list [expr {$sign * $column(pring)}]]
-        via1 [expr {$sign * $column(pring)}] [level_y $key 2]
-        dict set pad $key [whole_bar $key]
-    }
+        set nets [nets_outward $key $integration $latch]
+        set sources [lsearch -all -exact $nets $integration]
+        foreach index $sources {
+            extend $key $index $height(source_bar)
+        }
+        lassign [source_bar] x1 x2
+        if {$sign < 0} {
+            lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+        }
+        rect locali [expr {$x1 - $rule(li_half)}] $height(source_bar) \
+            [expr {$x2 + $rule(li_half)}] [expr {$height(source_bar) + 2 * $rule(li_half)}]
+        set outer_source [expr {$sign < 0 ? [lindex $sources 0] : [lindex $sources end]}]
+        set drains [lsearch -all -exact $nets $latch]
+        set inner_drain [expr {$sign < 0 ? [lindex $drains end] : [lindex $drains 0]}]
+        join_strips $key $drains
+        set busy [concat $drains $outer_source]
+        set inner [expr {$sign < 0 ? [strip $key end] : [strip $key 0]}]
+        lassign [bar $key 1 [contact_x $key $busy $inner] $busy] gate_x
 
-    # Latch PMOS, reset switches and output PMOS
-    supply_track [level_y latch_p_p 2] $column(nring)
-    foreach {side sign latch_net int_net output_net} {
-            p -1 latch_p integration_p OUTP
-            n  1 latch_n integration_n OUTN} {
-        foreach {key drain lane} [list \
-                latch_p_$side $latch_net drain_lane reset_latch_$side $latch_net drain_lane \
-                reset_int_$side $int_net int_lane output_p_$side $output_net output_lane] {
-            set nets [nets_outward $key VDD $drain]
-            track $key $nets $drain [level_y $key 1] [list [expr {$sign * $column($lane)}]]
-            track $key $nets VDD [level_y $key 2] {}
-            if {[string match reset_* $key]} {
-                dict set pad $key [far_bar $key $height(reset_bar)]
-            } else {
-                dict set pad $key [whole_bar $key]
+        # Latch PMOS: drains down to the latch NMOS, the inner supply strip
+        # up to the reset switch, the others down to the ring
+        set key latch_p_$side
+        set nets [nets_outward $key VDD $latch]
+        set p_drains [lsearch -all -exact $nets $latch]
+        set p_inner_drain [expr {$sign < 0 ? [lindex $p_drains end] : [lindex $p_drains 0]}]
+        join_strips $key $p_drains
+        set supplies [lsearch -all -exact $nets VDD]
+        set inner_supply [expr {$sign < 0 ? [lindex $supplies end] : [lindex $supplies 0]}]
+        foreach index $supplies {
+            if {$index != $inner_supply} {
+                extend $key $index $height(nring_bottom)
             }
+        }
+        set busy [lsearch -all -inline -not -exact [concat $p_drains $supplies] $inner_supply]
+        bar $key -1 $gate_x $busy
+        li_wire $gate_x $low $gate_x $high
+        set drain_x [strip latch_n_$side $inner_drain]
+        set p_drain_x [strip $key $p_inner_drain]
+        set middle [expr {($low + $high) / 2.0}]
+        li_wire $drain_x [get latch_n_$side top] $drain_x $middle $p_drain_x $middle \
+            $p_drain_x [get $key bottom]
+        lappend crossing $gate_x $drain_x
+        dict set contact gate_$side $gate_x
+        dict set contact drain_$side $drain_x
+
+        # Reset switch of the latch output, over the latch PMOS drain
+        set key reset_latch_$side
+        set nets [nets_outward $key VDD $latch]
+        foreach index [lsearch -all -exact $nets $latch] {
+            extend $key $index [get latch_p_$side top]
+        }
+        extend latch_p_$side $p_inner_drain [get $key bottom]
+        set reset_supplies [lsearch -all -exact $nets VDD]
+        foreach index $reset_supplies {
+            extend $key $index $height(nring_top)
+        }
+        set x1 [strip latch_p_$side $inner_supply]
+        set x2 [strip $key [expr {$sign < 0 ? [lindex $reset_supplies end] : [lindex $reset_supplies 0]}]]
+        rect locali [expr {min($x1, $x2) - $rule(li_half)}] [get latch_p_$side top] \
+            [expr {max($x1, $x2) + $rule(li_half)}] [get $key bottom]
+        set x [contact_x $key $reset_supplies [get $key x]]
+        dict set contact reset_latch_$side [bar $key 1 $x $reset_supplies]
+        stack {*}[dict get $contact reset_latch_$side] m2
+
+        # Output inverter: supplies inside, outputs outside
+        set key output_n_$side
+        set nets [nets_outward $key VSS $output]
+        set outputs [lsearch -all -exact $nets $output]
+        set supplies [lsearch -all -exact $nets VSS]
+        foreach index $supplies {
+            extend $key $index [expr {$height(tie_upper) - $rule(li_half)}]
+        }
+        join_strips $key $outputs
+        set inner [strip $key [expr {$sign < 0 ? [lindex $supplies end] : [lindex $supplies 0]}]]
+        lassign [bar $key 1 [contact_x $key $outputs $inner] $outputs] output_gate_x
+        set key output_p_$side
+        set nets [nets_outward $key VDD $output]
+        set p_outputs [lsearch -all -exact $nets $output]
+        foreach index [lsearch -all -exact $nets VDD] {
+            extend $key $index $height(nring_top)
+        }
+        join_strips $key $p_outputs
+        bar $key -1 $output_gate_x $p_outputs
+        li_wire $output_gate_x $low $output_gate_x $high
+        set n_output [strip output_n_$side [expr {$sign < 0 ? [lindex $outputs 0] : [lindex $outputs end]}]]
+        set p_output [strip $key [expr {$sign < 0 ? [lindex $p_outputs 0] : [lindex $p_outputs end]}]]
+        li_wire $n_output [get output_n_$side top] $n_output $middle $p_output $middle \
+            $p_output [get $key bottom]
+        lappend crossing $output_gate_x $n_output
+        dict set contact output_gate_$side $output_gate_x
+        set y [get output_n_$side y]
+        mcon $n_output $y
+        centered m1 $n_output $y 0.13 0.16
+        dict set contact output_$side [list $n_output $y]
+
+        # Reset switch of the integration node, beside the latch PMOS: its
+        # drains run down through the ring gap in local interconnect and
+        # over to the outer source of the latch NMOS.
+        set key reset_int_$side
+        set nets [nets_outward $key $integration VDD]
+        set reset_drains [lsearch -all -exact $nets $integration]
+        foreach index [lsearch -all -exact $nets VDD] {
+            extend $key $index $height(nring_bottom)
+        }
+        set x [contact_x $key {} [get $key x]]
+        dict set contact reset_int_$side [bar $key 1 $x {}]
+        stack {*}[dict get $contact reset_int_$side] m2
+        set jog [expr {[get latch_n_$side top] + 0.2}]
+        set source_x [strip latch_n_$side $outer_source]
+        extend latch_n_$side $outer_source $jog
+        foreach index $reset_drains {
+            set x [strip $key $index]
+            li_wire $x [get $key bottom] $x $jog $source_x $jog
+            lappend crossing $x
+        }
+
+        # The metal2 step of integration_p where the integration nodes
+        # cross between the input rows gives it more capacitance than
+        # integration_n has. integration_n's reset connection runs on
+        # towards the output inverter by a stub of local interconnect to
+        # make up for it.
+        if {$side eq "n"} {
+            set x [tcl::mathfunc::max {*}[lmap index $reset_drains {strip $key $index}]]
+            set end [expr {min($x + $rule(balance_stub), \
+                $output_gate_x - 4 * $rule(li_half) - $rule(li_space))}]
+            li_wire $x $jog $end $jog
         }
     }
 
-    # Lanes
-    foreach sign {-1 1} {
-        set x [expr {$sign * $column(drain_lane)}]
-        lane $x [level_y latch_n_p 1] [level_y latch_p_p 1]
-        set x [expr {$sign * $column(output_lane)}]
-        lane $x [level_y output_n_p 1] [level_y output_p_p 1]
+    # Cross-coupling in metal1 over the tap strips, far enough from the
+    # contact rows for the contact pads to stand apart. Both latch outputs
+    # run out to their output inverters at the upper height, where they pass
+    # under the gates of the integration reset switches alike; latch_p then
+    # steps down to the lower height to cross the axis under latch_n.
+    set low [expr {[contact_height latch_n_p 1] + 0.445}]
+    set high [expr {[contact_height latch_p_p -1] - 0.445}]
+    set output [dict get $contact output_gate_p]
+    set drain [dict get $contact drain_p]
+    set far [dict get $contact gate_n]
+    wire m1 $half $output $high $drain $high $drain $low $far $low
+    foreach {x y} [list $output $high $drain $high $far $low] {
+        mcon $x $y
+    }
+    set output [dict get $contact output_gate_n]
+    set drain [dict get $contact drain_n]
+    set far [dict get $contact gate_p]
+    wire m1 $half $output $high $far $high
+    foreach x [list $output $drain $far] {
+        mcon $x $high
+    }
 
-        # Both integration lanes start at the lower row's second track, so
-        # that they have the same length.
-        set x [expr {$sign * $column(int_lane)}]
-        lane $x [level_y lower [expr {$sign < 0 ? 1 : 2}]] [level_y reset_int_p 1]
-        rect m3 [expr {$x - 0.2}] [expr {[level_y lower 2] - 0.2}] [expr {$x + 0.2}] [level_y lower 1]
-        via2 $x [level_y upper [expr {$sign < 0 ? 2 : 1}]]
-        via2 $x [level_y latch_n_p 2]
+    # latch_n gets the mirror image of latch_p's step, as a spur, so that
+    # the two differ only where they cross the axis.
+    wire m1 $half $drain $high $drain $low
 
-        set x [expr {$sign * $column(tail_lane)}]
-        lane $x [level_y tail 2] [level_y upper 3]
-        via2 $x [level_y lower 3]
+    # Clock line over the reset switches, in metal2: Magic couples
+    # parallel edges of one layer across several um, and in metal1 this
+    # line would see more of latch_n's run than of latch_p's.
+    set y $height(clock_line)
+    set left [lindex [dict get $contact reset_int_p] 0]
+    set right [lindex [dict get $contact reset_int_n] 0]
+    wire m2 $rule(m2_half) $left $y $right $y
+    foreach side {p n} {
+        lassign [dict get $contact reset_int_$side] x low
+        wire m2 $rule(m2_half) $x $low $x $y
     }
 }
 
-# Two metal4 tracks for the latch nets between the latch rows, reached by
-# metal2 stubs from the gate contacts. The nets swap tracks at the axis, so
-# that each has the lower track on its own side and the upper one on the
-# other: latch_p steps up by a metal4 jog and latch_n crosses under it by a
-# metal3 bridge.
-proc ::strongarm::draw_latch_channel {} {
+# Strips of one net joined in metal1 across the middle of the device, when
+# there are several
+proc ::strongarm::join_strips {key indices} {
     variable rule
-    variable column
-    variable height
-    variable pad
-    set low [expr {$height(latch_edge) + $rule(ring_pad) - 0.4}]
-    set high [expr {$low + $rule(latch_pitch)}]
-    foreach {lower upper y} [list latch_n_p latch_p_p $high latch_n_n latch_p_n $high \
-            output_n_p output_p_p $low output_n_n output_p_n $low] {
-        lassign [dict get $pad $lower] x y1
-        lassign [dict get $pad $upper] - y2
-        rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
-        via2 $x $y
-        via3 $x $y 1
+    if {[llength $indices] < 2} {
+        return
     }
-    set reach_low [expr {$column(output) + 0.245}]
-    set reach_high [expr {$column(latch) + 0.245}]
-    set bridge $rule(latch_bridge)
-    set width $rule(m4_half)
-    rect m4 -$reach_low [expr {$low - $width}] 0.2 [expr {$low + $width}]
-    rect m4 -0.2 [expr {$low - $width}] 0.2 [expr {$high + $width}]
-    rect m4 -0.2 [expr {$high - $width}] $reach_high [expr {$high + $width}]
-    rect m4 -$reach_high [expr {$high - $width}] [expr {-$bridge + 0.17}] [expr {$high + $width}]
-    rect m4 [expr {$bridge - 0.17}] [expr {$low - $width}] $reach_low [expr {$low + $width}]
-    via3 -$bridge $high
-    via3 $bridge $low
-    rect m3 [expr {-$bridge - 0.2}] [expr {$low - 0.2}] [expr {-$bridge + 0.2}] [expr {$high + 0.19}]
-    rect m3 [expr {-$bridge - 0.2}] [expr {$low - 0.2}] [expr {$bridge + 0.2}] [expr {$low + 0.2}]
-
-    # The bridge gives latch_n more metal3 than latch_p. A metal3 piece under
-    # the top of the jog gives latch_p the like; its length was set so that
-    # the extracted latch_p and latch_n agree within 0.1 % on the sizing of
-    # design/strongarm_sky130/sizes.tcl, and it is just long enough for the
-    # metal3 minimum area.
-    via3 0.0 $high
-    rect m3 -0.2 [expr {$high - 0.2}] $rule(latch_balance) [expr {$high + 0.2}]
-
-    foreach sign {-1 1} {
-        via3 [expr {$sign * $column(drain_lane)}] $low
+    set y [get $key y]
+    set xs {}
+    foreach index $indices {
+        mcon [strip $key $index] $y
+        lappend xs [strip $key $index]
     }
-    set height(output_pin) [expr {($high + $height(pmos_edge)) / 2.0}]
+    set xs [lsort -real $xs]
+    wire m1 $rule(m1_half) [lindex $xs 0] $y [lindex $xs end] $y
 }
 
 # ------------------------------------------------------------------------------
-# Clock
+# Clock buffer
 # ------------------------------------------------------------------------------
 
-# VDD screens over the PMOS row keep the clock above it from seeing the
-# crossing of the latch nets: one in metal4 under the whole clock track and
-# one in metal3 at the axis.
-proc ::strongarm::draw_clock_track {} {
+# The first inverter's PMOS and NMOS face each other across the n-well edge
+# and share one poly gate. clock_bar stays in local interconnect from their
+# drains to the second inverter's gate contacts beyond them, and the second
+# inverter's drains take clock_internal to a metal3 line on the axis, which
+# turns to metal4 over the input pair on its way to the tail gate.
+proc ::strongarm::draw_clock {} {
     variable rule
-    variable column
     variable height
-    variable pad
-    set screen [level_y latch_p_p 2]
-    foreach x [list -$column(latch) $column(latch)] {
-        via2 $x $screen
-        via3 $x $screen 1
+    variable contact
+
+    # Second inverter
+    foreach key {clock_second_p clock_second_n} supply {VDD VSS} side {1 -1} \
+            rail [list $height(nring_top) $height(pring_top)] {
+        set nets [nets_outward $key clock_internal $supply]
+        extend_net $key $nets $supply $rail
+        foreach index [lsearch -all -exact $nets clock_internal] {
+            stack [strip $key $index] [get $key y] m2
+            via2 [strip $key $index] [get $key y]
+        }
+        set first [expr {$key eq "clock_second_p" ? "clock_first_p" : "clock_first_n"}]
+        set wish [strip $first end]
+        dict set contact $key [bar $key $side [contact_x $key {} $wish]]
     }
-    via2 0.0 $screen
-    rect m3 -$rule(screen_half) [expr {[level_y latch_p_p 1] - 0.165}] \
-        $rule(screen_half) [expr {$screen + 0.165}]
 
-    set height(clock_track) [lindex [dict get $pad reset_latch_p] 1]
-    foreach key {reset_latch_p reset_latch_n reset_int_p reset_int_n} {
-        lassign [dict get $pad $key] x y
-        via2 $x $y
-        via3 $x $y 1
+    # First inverter: supply strip on the left, clock_bar on the right
+    foreach key {clock_first_p clock_first_n} supply {VDD VSS} second {clock_second_p clock_second_n} \
+            side {-1 1} {
+        set nets [nets_outward $key $supply clock_bar]
+        lassign [dict get $contact $second] x y
+        foreach index [lsearch -all -exact $nets clock_bar] {
+            set strip_x [strip $key $index]
+            extend $key $index $y
+            rect locali [expr {min($strip_x, $x) - $rule(li_half)}] [expr {$y - 0.17}] \
+                [expr {max($strip_x, $x) + $rule(li_half)}] [expr {$y + 0.17}]
+        }
+        set second_nets [nets_outward $second clock_internal $supply]
+        set target [strip $second [lindex [lsearch -all -exact $second_nets $supply] 0]]
+        set start [expr {$side < 0 ? [get $key bottom] : [get $key top]}]
+        set edge [expr {$side < 0 ? [get $second top] : [get $second bottom]}]
+        set jog [expr {$edge - $side * ([get $second overhang] + $rule(li_space) + $rule(li_half))}]
+        foreach index [lsearch -all -exact $nets $supply] {
+            set x [strip $key $index]
+            li_wire $x $start $x $jog $target $jog $target $edge
+        }
     }
-    set reach [expr {$column(reset_int) + 0.245}]
-    set width $rule(m4_half)
-    foreach y [list $height(clock_track) $screen] {
-        rect m4 -$reach [expr {$y - $width}] $reach [expr {$y + $width}]
+    foreach index [lsearch -all -exact [nets_outward clock_first_p VDD clock_bar] clock_bar] {
+        extend clock_first_p $index [get clock_first_n bottom]
     }
-}
 
-proc ::strongarm::draw_clock_buffer {} {
-    variable rule
-    variable column
-    variable height
-    variable pad
-
-    # Second inverter PMOS: clock_internal on its first track
-    set nets [nets_outward clock_second_p VDD clock_internal]
-    track clock_second_p $nets clock_internal [level_y clock_second_p 1] \
-        [list -$column(clock_lane) 0.0 $column(clock_lane)]
-    track clock_second_p $nets VDD [level_y clock_second_p 2] {}
-    supply_track [level_y clock_second_p 2] $column(nring)
-    lassign [whole_bar clock_second_p] x_second_p y_second_p
-
-    # First inverter PMOS: clock_bar down to the gate of the second
-    set nets [nets_outward clock_first_p VDD clock_bar]
-    track clock_first_p $nets VDD [level_y clock_first_p 1] {}
-    supply_track [level_y clock_first_p 1] $column(nring)
-    track clock_first_p $nets clock_bar [level_y clock_first_p 2] \
-        [list -$column(clock_bar_lane) $x_second_p $column(clock_bar_lane)]
-    rect m2 [expr {$x_second_p - 0.14}] $y_second_p [expr {$x_second_p + 0.14}] \
-        [level_y clock_first_p 2]
-    lassign [whole_bar clock_first_p] x_first_p y_first_p
-
-    # First inverter NMOS: clock_bar up to the gate of the second
-    lassign [whole_bar clock_first_n] x_first_n y_first_n
-    lassign [whole_bar clock_second_n] x_second_n y_second_n
-    set nets [nets_outward clock_first_n VSS clock_bar]
-    track clock_first_n $nets VSS [level_y clock_first_n 1] {}
-    supply_track [level_y clock_first_n 1] $column(pring)
-    track clock_first_n $nets clock_bar [level_y clock_first_n 2] \
-        [list -$column(clock_bar_lane) $x_second_n $column(clock_bar_lane)]
-    rect m2 [expr {$x_second_n - 0.14}] [level_y clock_first_n 2] \
-        [expr {$x_second_n + 0.14}] $y_second_n
-
-    # Second inverter NMOS
-    set nets [nets_outward clock_second_n VSS clock_internal]
-    track clock_second_n $nets clock_internal [level_y clock_second_n 1] \
-        [list -$column(clock_lane) $column(clock_lane)]
-    track clock_second_n $nets VSS [level_y clock_second_n 2] {}
-    supply_track [level_y clock_second_n 2] $column(pring)
-
-    # CLK joins the first inverter's gates and leaves at the top
-    rect m2 [expr {$x_first_p - 0.14}] $y_first_p [expr {$x_first_p + 0.14}] $y_first_n
-    via2 $x_first_n $y_first_n
-    rect m3 [expr {$x_first_n - $rule(lane_metal)}] [expr {$y_first_n - 0.2}] \
-        [expr {$x_first_n + $rule(lane_metal)}] $height(top)
-    set height(clock_pin) [expr {$height(top) - 0.1}]
-    set column(clock_pin) $x_first_n
-    foreach sign {-1 1} {
-        lane [expr {$sign * $column(clock_bar_lane)}] [level_y clock_first_p 2] \
-            [level_y clock_first_n 2]
-        lane [expr {$sign * $column(clock_lane)}] [level_y clock_second_p 1] \
-            [level_y clock_second_n 1]
+    # CLK: the shared gate, contacted left of the strips in the n-well gap
+    set low [get clock_first_p top]
+    set high [get clock_first_n bottom]
+    foreach gate [get clock_first_p gates] {
+        lassign $gate a b
+        rect poly $a $low $b $high
     }
-}
+    set y [expr {($low + $high) / 2.0}]
+    set x [expr {[strip clock_first_p 0] - 2 * $rule(li_half) - $rule(li_space)}]
+    set gate [lindex [get clock_first_p gates] 0]
+    rect poly $x [expr {$y - 0.075}] [lindex $gate 1] [expr {$y + 0.075}]
+    gate_contact $x $y
+    mcon $x $y
+    set lane [expr {$x - 0.2}]
+    wire m1 $rule(m1_half) $x $y $lane $y
+    via1 $lane $y
+    wire m2 $rule(m2_half) $lane $y $lane $height(top)
+    set height(clock_pin) [expr {$height(top) - $rule(m2_half)}]
+    dict set contact clock_pin $lane
 
-# clock_internal drops at both reset_latch columns, in metal3 through the
-# latch channel and in metal4 over the input pair, to a bar under the tail
-# gate. The bar is in metal2 because in metal4 it would face the jog of
-# latch_p.
-proc ::strongarm::draw_clock_drop {} {
-    variable rule
-    variable column
-    variable height
-    variable pad
-    set start [level_y clock_second_p 1]
-    via2 0.0 $start
-    rect m3 -$rule(lane_metal) [expr {$height(clock_track) - 0.2}] $rule(lane_metal) \
-        [expr {$start + 0.2}]
-    via3 0.0 $height(clock_track)
-    set drop [expr {$height(latch_edge) - 0.3}]
-    lassign [dict get $pad tail] - y_gate
-    foreach x [list -$column(reset_latch) $column(reset_latch)] {
-        rect m3 [expr {$x - $rule(lane_metal)}] [expr {$drop - 0.2}] \
-            [expr {$x + $rule(lane_metal)}] $height(clock_track)
-        via3 $x $drop
-        rect m4 [expr {$x - 0.2}] [expr {$y_gate - 0.2}] [expr {$x + 0.2}] [expr {$drop + 0.2}]
-        via3 $x $y_gate 1
-        via2 $x $y_gate
-    }
-    segment [expr {-$column(reset_latch) - 0.185}] [expr {$column(reset_latch) + 0.185}] $y_gate
+    # clock_internal on the axis from the second inverter to the reset
+    # switches and the tail gate
+    set y $height(clock_line)
+    via2 0.0 $y
+    lassign [dict get $contact tail] x low
+    stack $x $low m4
+    set step [expr {[get latch_n_p bottom] + 0.2}]
+    wire m3 $rule(m3_half) 0.0 $step 0.0 [get clock_second_n y]
+    via3 0.0 $step
+    wire m4 $rule(m4_half) $x $low 0.0 $low 0.0 $step
 }
 
 # ------------------------------------------------------------------------------
@@ -1022,9 +1347,11 @@ proc ::strongarm::draw_clock_drop {} {
 proc ::strongarm::build {} {
     variable cell
     variable out
+    variable rule
     variable unit
     variable column
     variable height
+    variable contact
 
     # Inputs and output folder
     if {abs([cif scale out] - $unit) > 1e-6} {
@@ -1049,23 +1376,20 @@ proc ::strongarm::build {} {
     # Floorplan and routing
     plan_columns
     plan_rows
-    draw_rings
     draw_tail
-    draw_input_pair [dict get $size input nf]
-    draw_latch_rows
-    draw_latch_channel
-    draw_clock_track
-    draw_clock_buffer
-    draw_clock_drop
+    draw_input_pair
+    draw_latch
+    draw_clock
+    draw_rings
 
     # Ports
     pin VSS  m1 0.0 $height(pring_bottom)
-    pin VDD  m1 0.0 $height(nring_bottom)
-    pin INP  m3 -$column(gate_lane) [expr {$height(bottom) + 0.1}]
-    pin INN  m3 $column(gate_lane) [expr {$height(bottom) + 0.1}]
-    pin OUTP m3 -$column(output_lane) $height(output_pin)
-    pin OUTN m3 $column(output_lane) $height(output_pin)
-    pin CLK  m3 $column(clock_pin) $height(clock_pin)
+    pin VDD  m1 $column(nring) [expr {($height(nring_bottom) + $height(nring_top)) / 2.0}]
+    pin INP  m3 -$column(lane) [expr {$height(bottom) + $rule(m3_half)}]
+    pin INN  m3 $column(lane) [expr {$height(bottom) + $rule(m3_half)}]
+    pin OUTP m1 {*}[dict get $contact output_p]
+    pin OUTN m1 {*}[dict get $contact output_n]
+    pin CLK  m2 [dict get $contact clock_pin] $height(clock_pin)
 
     # Output
     save $cell
@@ -1076,8 +1400,11 @@ proc ::strongarm::build {} {
         [expr {($x2 - $x1) * $unit}] [expr {($y2 - $y1) * $unit}]]
 }
 
-if {[catch {::strongarm::build} message]} {
+if {[catch {::strongarm::build} message options]} {
     puts stderr "strongarm: $message"
+    if {[dict get $options -errorcode] ne {STRONGARM FAIL}} {
+        puts stderr $::errorInfo
+    }
     exit 1
 }
 quit -noprompt

@@ -373,8 +373,12 @@ proc ::compsize::benches::energy {context} {
 # ------------------------------------------------------------------------------
 
 # Control lines of one bisection. Each probe runs two cycles at one input
-# difference and reads the second decision. A probe that decides neither way,
-# or a trip point outside the window, sets the vector failed.
+# difference and reads the second decision. A probe that leaves the outputs
+# undecided after both integration nodes have fallen lies on the trip point,
+# within far less than the search's resolution, so the search ends there.
+# Undecided outputs with an integration node still high mean that the cell
+# did not evaluate, and that or a trip point outside the window sets the
+# vector failed.
 proc ::compsize::benches::search {context name low high probes} {
     set timing [dict get $context timing]
     set stop [expr {2 * [dict get $timing period]}]
@@ -384,7 +388,7 @@ proc ::compsize::benches::search {context name low high probes} {
         "let high = $high" \
         "let low_moved = 0" \
         "let high_moved = 0" \
-        "let undecided = 0" \
+        "let located = 0" \
         "let probe = 0" \
         "while probe < $probes" \
         "  let middle = 0.5 * (low + high)" \
@@ -397,8 +401,12 @@ proc ::compsize::benches::search {context name low high probes} {
         "  meas tran supply_end find v(vdd) at=$read" \
         "  let up = difference_end gt (0.5 * supply_end)" \
         "  let down = difference_end lt (-0.5 * supply_end)" \
+        "  meas tran integration_end find v(xdut.integration_p) at=$read" \
+        "  meas tran other_end find v(xdut.integration_n) at=$read" \
+        "  let evaluated = (integration_end lt (0.5 * supply_end)) * (other_end lt (0.5 * supply_end))" \
         "  set up = \"\$&up\"" \
         "  set down = \"\$&down\"" \
+        "  set evaluated = \"\$&evaluated\"" \
         "  setplot const" \
         "  destroy all" \
         "  if \$up > 0" \
@@ -409,15 +417,20 @@ proc ::compsize::benches::search {context name low high probes} {
         "      let low = middle" \
         "      let low_moved = 1" \
         "    else" \
-        "      echo \"$name: probe \$&probe decided neither way\"" \
-        "      let undecided = 1" \
-        "      let failed = 1" \
+        "      if \$evaluated > 0" \
+        "        let low = middle" \
+        "        let high = middle" \
+        "        let located = 1" \
+        "      else" \
+        "        echo \"$name: probe \$&probe decided neither way, and the cell did not evaluate\"" \
+        "        let failed = 1" \
+        "      end" \
         "      break" \
         "    end" \
         "  end" \
         "  let probe = probe + 1" \
         "end" \
-        "if low_moved * high_moved + undecided < 1" \
+        "if low_moved * high_moved + located < 1" \
         "  echo \"$name: the trip point lies outside the window\"" \
         "  let failed = 1" \
         "end" \

@@ -26,13 +26,16 @@ proc ::compsize::report::read_array {path name} {
     }
 }
 
-# A table of each row at each corner with both figures and their ratio. A
-# figure missing from either file ends the report.
+# A table of each row at each corner with the schematic's predicted and
+# simulated figures and their ratio, and the prediction for the drawn cell,
+# which adds the layout's wiring allowance. A figure missing from either file
+# ends the report.
 proc ::compsize::report::table {predicted_path simulated_path} {
     variable rows
-    set predicted [read_array $predicted_path predicted]
+    set drawn [read_array $predicted_path predicted]
+    set predicted [read_array $predicted_path predicted_schematic]
     set simulated [read_array $simulated_path simulated]
-    set text [format "%-15s %-8s %10s %10s %7s %s\n" row corner predicted simulated ratio unit]
+    set text [format "%-17s %-8s %10s %10s %7s %10s %s\n" row corner predicted simulated ratio "with wiring" unit]
     foreach {row prediction simulation unit} $rows {
         foreach corner {tt ss_cold ff_hot} {
             set have_predicted [dict exists $predicted $prediction,$corner]
@@ -45,15 +48,16 @@ proc ::compsize::report::table {predicted_path simulated_path} {
             }
             set p [dict get $predicted $prediction,$corner]
             set s [dict get $simulated $simulation,$corner]
-            append text [format "%-15s %-8s %10.4g %10.4g %7.3f %s\n" $row $corner $p $s [expr {$s / $p}] $unit]
+            append text [format "%-17s %-8s %10.4g %10.4g %7.3f %10.4g %s\n" $row $corner $p $s [expr {$s / $p}] \
+                [dict get $drawn $prediction,$corner] $unit]
         }
     }
     foreach corner {tt ss_cold ff_hot} {
         if {[dict exists $simulated offset,$corner]} {
-            append text [format "%-15s %-8s %10s %10.4g %7s %s\n" systematic_offset $corner - [dict get $simulated offset,$corner] - mV]
+            append text [format "%-17s %-8s %10s %10.4g %7s %10s %s\n" systematic_offset $corner - [dict get $simulated offset,$corner] - - mV]
         }
         if {[dict exists $simulated supply,$corner]} {
-            append text [format "%-15s %-8s %10s %10.4g %7s %s\n" supply_trip_shift $corner "not predicted" [dict get $simulated supply,$corner] - mV]
+            append text [format "%-17s %-8s %10s %10.4g %7s %10s %s\n" supply_trip_shift $corner "none" [dict get $simulated supply,$corner] - - mV]
         }
     }
     return $text
