@@ -31,7 +31,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - high
      - With the common mode following the ss_cold supply to 0.81 V, the input pair sat at its threshold and the first cell took 683 ps from the CLK pin. A wider tail barely helped.
      - The benches hold the common mode at 0.90 V from a clean reference at every corner, and time is taken from the CLK pin. The sizing first sets the pair from its ss_cold current at that common mode.
-     - The delay bench at ss_cold in ``signoff run`` (step 1). The sizing tests belong to step 4, and the tracking crossing to step 6.
+     - The delay bench at ss_cold in ``signoff run`` (step 1), where the row stands open at 673.6 ps after extraction. The sizing tests belong to step 4, and the tracking crossing to step 6.
    * - 2
      - Transient noise left out the latch and reset noise.
      - high
@@ -43,13 +43,13 @@ The ten faults of the first review are listed in the table below. A cover that n
      - high
      - One femtofarad more on one integration node moves the trip point by 8 mV to 16 mV, so a 1 mV test input decides wrongly and decision_time has no figure.
      - The layout is mirror-symmetric with the clock buffer on the axis, and the offset bench reports the trip point of the nominal extracted cell. The project row systematic_offset holds it to 0.3 mV at every corner.
-     - The systematic_offset row in ``signoff run`` (step 1). The balance check of the layout and its planted case belong to step 3.
+     - The systematic_offset row in ``signoff run`` (step 1), met at 0.097 mV at every corner. The balance check of the layout and its planted case belong to step 3.
    * - 4
      - CI could not end within 60 minutes.
      - high
      - Each SKY130 ngspice start spends about 5.5 s loading models, and the offset row alone starts 90 runs per cell.
      - Costs are counted in starts and cycles, decision benches use a coarser step where a test shows the figure unchanged, and CI prints the wall time of each part.
-     - ``.ci/run`` prints the time of each part, and the note on the first sign-off run records the measured cost (step 1).
+     - ``.ci/run`` prints the time of each part and ``bin/compsize costs`` prints the starts and seconds of each bench and corner. The note on the first sign-off run records the measured cost, 103 starts and 12.5 CPU minutes of benches (step 1).
    * - 5
      - The datasheet could never pass the rebuilt check.
      - high
@@ -73,7 +73,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - medium
      - The first cell drew 72 fJ at tt in its clock buffer, tail gate and reset gates against 20 fJ budgeted.
      - The energy equation counts the clock buffer, the tail and reset gates, the refill of the pair's channels and tail node, and the CLK pin as its driver pays it.
-     - The energy row at tt in ``signoff run`` (step 1). The sizing report belongs to step 4.
+     - The energy row at tt in ``signoff run`` (step 1), where it stands open at 287.7 fJ after extraction, with 29.4 fF of layout wiring. The sizing report belongs to step 4.
    * - 9
      - The offset and noise margins lay inside their measurement error.
      - medium

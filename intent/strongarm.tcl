@@ -8,8 +8,8 @@ namespace eval ::compsize::strongarm {
     variable source_resistance  1e3
 
     # Wiring of the drawn cell in F, added to each node's device capacitance.
-    # These are the extracted wiring of the compact layout on the first
-    # sizing, rounded up.
+    # The values are the extracted wiring of the compact layout on an earlier
+    # candidate with a 14 um pair, rounded up to the next 0.1 fF.
     variable wiring {
         integration     2.8e-15
         latch           2.9e-15

@@ -11,11 +11,11 @@ A designer on a fresh machine runs two commands from the project's root.
 | `make` | Sizes the default target `targets/strongarm_sky130.tcl`, writes the schematic, symbol and benches, saves them into `design/` and `benches/`, simulates the benches on the schematic at every corner and prints a table of predicted against simulated figures. |
 | `make test` | Runs every test suite. The last line reads `N passed, N failed`. |
 
-Other targets are `make views` (every generated view, into `build/` only), `make layout` (the GDS in `build/layout/`) and `make signoff`.
+Other targets are `make views` (every generated view, into `build/` only, as CI builds them), `make save` (those views copied into `design/` and `benches/`), `make layout` (the GDS in `build/layout/`) and `make signoff`. After a sign-off run, `tclsh bin/compsize costs build/signoff/strongarm_sky130` prints the ngspice starts and seconds of each bench and corner.
 
 ## 2. Tools
 
-The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, which CI prints.
 
 ## 3. Layout of the repository
 
