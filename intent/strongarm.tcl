@@ -176,6 +176,7 @@ proc ::compsize::strongarm::capacitances {quantities sizes load} {
     set pin [expr {$gate_n * [width $sizes clock_first_n] + $gate_p * [width $sizes clock_first_p]}]
     set clock_bar [expr {$drain(clock_first_n) + $drain(clock_first_p)
         + $gate_n * [width $sizes clock_second_n] + $gate_p * [width $sizes clock_second_p]}]
+
     # The drains of both integration resets and of one latch reset swing by
     # the full supply against the falling gate, so their overlap counts twice
     set miller [expr {2.0 * [dict get $quantities overlap_p] * 1e6

@@ -26,8 +26,10 @@ proc ::compsize::kit::load {kits_folder name} {
             }
             dict set result $key [$child eval [list set kit($key)]]
         }
-    } trap {TCL} {message} {
-        ::compsize::fail "$path: $message"
+    } trap {COMPSIZE} {message} {
+        return -code error -errorcode {COMPSIZE FAIL} $message
+    } on error {message} {
+        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
     } finally {
         interp delete $child
     }

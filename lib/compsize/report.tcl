@@ -19,8 +19,10 @@ proc ::compsize::report::read_array {path name} {
             ::compsize::fail "$path: $name is not set"
         }
         return [$child eval [list array get $name]]
-    } trap {TCL} {message} {
-        ::compsize::fail "$path: $message"
+    } trap {COMPSIZE} {message} {
+        return -code error -errorcode {COMPSIZE FAIL} $message
+    } on error {message} {
+        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
     } finally {
         interp delete $child
     }

@@ -33,8 +33,10 @@ proc ::compsize::size::read_quantities {path} {
             ::compsize::fail "$path: quantities is not set"
         }
         set quantities [$child eval {set quantities}]
-    } trap {TCL} {message} {
-        ::compsize::fail "$path: $message"
+    } trap {COMPSIZE} {message} {
+        return -code error -errorcode {COMPSIZE FAIL} $message
+    } on error {message} {
+        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
     } finally {
         interp delete $child
     }

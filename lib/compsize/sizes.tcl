@@ -41,8 +41,10 @@ proc ::compsize::sizes::read {path} {
             dict set result size $role [dict create \
                 w [dict get $entry w] l [dict get $entry l] nf [dict get $entry nf]]
         }
-    } trap {TCL} {message} {
-        ::compsize::fail "$path: $message"
+    } trap {COMPSIZE} {message} {
+        return -code error -errorcode {COMPSIZE FAIL} $message
+    } on error {message} {
+        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
     } finally {
         interp delete $child
     }
