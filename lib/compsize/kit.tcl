@@ -17,21 +17,12 @@ proc ::compsize::kit::load {kits_folder name} {
     if {![file readable $path]} {
         ::compsize::fail "$path: kit $name is not a kit of this project"
     }
-    set child [interp create -safe]
-    try {
-        $child eval [::compsize::read_file $path]
-        foreach key $required {
-            if {![$child eval [list info exists kit($key)]]} {
-                ::compsize::fail "$path: kit($key) is not set"
-            }
-            dict set result $key [$child eval [list set kit($key)]]
+    set values [::compsize::read_values $path]
+    foreach key $required {
+        if {![dict exists $values kit($key)]} {
+            ::compsize::fail "$path: kit($key) is not set"
         }
-    } trap {COMPSIZE} {message} {
-        return -code error -errorcode {COMPSIZE FAIL} $message
-    } on error {message} {
-        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
-    } finally {
-        interp delete $child
+        dict set result $key [dict get $values kit($key)]
     }
 
     # Model library

@@ -12,20 +12,16 @@ namespace eval ::compsize::report {
 }
 
 proc ::compsize::report::read_array {path name} {
-    set child [interp create -safe]
-    try {
-        $child eval [::compsize::read_file $path]
-        if {![$child eval [list array exists $name]]} {
-            ::compsize::fail "$path: $name is not set"
+    set result [dict create]
+    dict for {key value} [::compsize::read_values $path] {
+        if {[string match "${name}(*)" $key]} {
+            dict set result [string range $key [string length "${name}("] end-1] $value
         }
-        return [$child eval [list array get $name]]
-    } trap {COMPSIZE} {message} {
-        return -code error -errorcode {COMPSIZE FAIL} $message
-    } on error {message} {
-        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
-    } finally {
-        interp delete $child
     }
+    if {[dict size $result] == 0} {
+        ::compsize::fail "$path: $name is not set"
+    }
+    return $result
 }
 
 # A table of each row at each corner with the schematic's predicted and

@@ -26,22 +26,13 @@ proc ::compsize::size::write_quantities {kit folder path} {
 }
 
 proc ::compsize::size::read_quantities {path} {
-    set child [interp create -safe]
-    try {
-        $child eval [::compsize::read_file $path]
-        if {![$child eval {info exists quantities}]} {
-            ::compsize::fail "$path: quantities is not set"
-        }
-        set quantities [$child eval {set quantities}]
-    } trap {COMPSIZE} {message} {
-        return -code error -errorcode {COMPSIZE FAIL} $message
-    } on error {message} {
-        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
-    } finally {
-        interp delete $child
+    set values [::compsize::read_values $path]
+    if {![dict exists $values quantities]} {
+        ::compsize::fail "$path: quantities is not set"
     }
+    set quantities [dict get $values quantities]
     foreach key {tt ss_cold ff_hot mismatch} {
-        if {![dict exists $quantities $key]} {
+        if {[catch {dict exists $quantities $key} found] || !$found} {
             ::compsize::fail "$path: no quantities for $key"
         }
     }

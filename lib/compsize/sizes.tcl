@@ -18,35 +18,26 @@ namespace eval ::compsize::sizes {
 # sourced in a safe interpreter, so it can only set values.
 proc ::compsize::sizes::read {path} {
     variable roles
-    set text [::compsize::read_file $path]
-    set child [interp create -safe]
-    try {
-        $child eval $text
-        foreach name {cell kit} {
-            if {![$child eval [list info exists $name]]} {
-                ::compsize::fail "$path: $name is not set"
-            }
-            dict set result $name [$child eval [list set $name]]
+    set values [::compsize::read_values $path]
+    foreach name {cell kit} {
+        if {![dict exists $values $name]} {
+            ::compsize::fail "$path: $name is not set"
         }
-        foreach role $roles {
-            if {![$child eval [list info exists size($role)]]} {
-                ::compsize::fail "$path: size($role) is not set"
-            }
-            set entry [$child eval [list set size($role)]]
-            foreach key {w l nf} {
-                if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
-                    ::compsize::fail "$path: size($role) needs a number for $key"
-                }
-            }
-            dict set result size $role [dict create \
-                w [dict get $entry w] l [dict get $entry l] nf [dict get $entry nf]]
+        dict set result $name [dict get $values $name]
+    }
+    foreach role $roles {
+        if {![dict exists $values size($role)]} {
+            ::compsize::fail "$path: size($role) is not set"
         }
-    } trap {COMPSIZE} {message} {
-        return -code error -errorcode {COMPSIZE FAIL} $message
-    } on error {message} {
-        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
-    } finally {
-        interp delete $child
+        set entry [dict get $values size($role)]
+        foreach key {w l nf} {
+            if {[catch {dict exists $entry $key} found] || !$found
+                    || ![string is double -strict [dict get $entry $key]]} {
+                ::compsize::fail "$path: size($role) needs a number for $key"
+            }
+        }
+        dict set result size $role [dict create \
+            w [dict get $entry w] l [dict get $entry l] nf [dict get $entry nf]]
     }
     return $result
 }

@@ -43,6 +43,36 @@ proc ::compsize::write_file {path text} {
     return $path
 }
 
+# Runs a file of set commands in a safe interpreter and returns every value
+# it set, scalars under their names and array elements as NAME(KEY). A file
+# that does not run is garbled.
+proc ::compsize::read_values {path} {
+    set text [::compsize::read_file $path]
+    set child [interp create -safe]
+    try {
+        set before [$child eval {info vars}]
+        $child eval $text
+        set values [dict create]
+        foreach name [$child eval {info vars}] {
+            if {$name in $before} {
+                continue
+            }
+            if {[$child eval [list array exists $name]]} {
+                foreach {key value} [$child eval [list array get $name]] {
+                    dict set values "${name}($key)" $value
+                }
+            } else {
+                dict set values $name [$child eval [list set $name]]
+            }
+        }
+    } on error {message} {
+        ::compsize::fail "$path: garbled, [lindex [split $message \n] 0]"
+    } finally {
+        interp delete $child
+    }
+    return $values
+}
+
 # ------------------------------------------------------------------------------
 # Numbers
 # ------------------------------------------------------------------------------
