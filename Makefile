@@ -20,6 +20,7 @@ SIMULATED := $(BUILD)/sim/$(CELL)/simulated.tcl
 GDS       := $(BUILD)/layout/$(CELL).gds
 BENCH_NAMES := delay energy offset supply kickback
 BENCH_DECKS := $(addprefix $(BENCHES)/,$(addsuffix .sp,$(BENCH_NAMES)))
+NOISE     := $(BENCHES)/noise.tcl
 
 LIBRARY   := $(wildcard lib/compsize/*.tcl)
 
@@ -36,7 +37,7 @@ all: save report
 # Views
 # ------------------------------------------------------------------------------
 
-views: $(SIZES) $(SCHEMATIC) $(SYMBOL) $(NETLIST) $(BENCH_DECKS)
+views: $(SIZES) $(SCHEMATIC) $(SYMBOL) $(NETLIST) $(BENCH_DECKS) $(NOISE)
 
 $(QUANTITY): kits/$(KIT)/kit.tcl lib/compsize/measure.tcl lib/compsize/ngspice.tcl
 	$(COMPSIZE) measure $(KIT) $@
@@ -53,11 +54,14 @@ $(NETLIST): $(SCHEMATIC) $(SYMBOL)
 $(BENCH_DECKS) &: $(TARGET) $(SIZES) lib/compsize/benches.tcl
 	$(COMPSIZE) benches $(TARGET) $(SIZES) $(BENCHES)
 
+$(NOISE): $(TARGET) $(SIZES) $(QUANTITY) intent/strongarm.tcl lib/compsize/noise.tcl
+	$(COMPSIZE) noise-settings $(TARGET) $(SIZES) $(QUANTITY) $@
+
 # The committed copies, which sign-off holds equal to a rebuild
 save: views
 	mkdir -p design/$(CELL) benches/$(CELL)
 	cp $(SIZES) $(SCHEMATIC) $(SYMBOL) design/$(CELL)/
-	cp $(BENCH_DECKS) benches/$(CELL)/
+	cp $(BENCH_DECKS) $(NOISE) benches/$(CELL)/
 
 # ------------------------------------------------------------------------------
 # Schematic-level simulation

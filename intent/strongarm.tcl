@@ -627,3 +627,64 @@ proc ::compsize::strongarm::schematic_figures {quantities sizes load {clock_edge
         set wiring $saved
     }
 }
+
+# ==============================================================================
+# Transient noise
+# ==============================================================================
+
+namespace eval ::compsize::strongarm {
+    # Noiseless resistance that sets the bandwidth of each integration node
+    # in the evaluation case, about t_amp / C_int of the cell
+    variable hold_resistance 5e3
+
+    # Latch outputs and integration nodes, by their nets in the cell
+    variable latch_nets       {latch_p latch_n}
+    variable integration_nets {integration_p integration_n}
+}
+
+# Static cases of the noise calibration and checks, in the order in which a
+# device takes its calibration, each with its items and the nets compared.
+# CONTEXT holds vdd, input_cm, load, latch_threshold, pmos_threshold and
+# bridge, the resistance across the latch outputs in the regeneration case.
+# That case holds the integration nodes a latch PMOS threshold under VDD
+# less the latch threshold, or at VSS where the two thresholds exceed VDD,
+# where the transient stands when the latch PMOS joins. At VDD less the
+# latch threshold alone both latch pairs conduct only nanoamperes, and
+# their noise there says nothing of regeneration.
+proc ::compsize::strongarm::noise_cases {context} {
+    variable hold_resistance
+    dict with context {}
+    set common [list [list pin VDD $vdd] [list pin INP $input_cm] [list pin INN $input_cm] \
+        [list load OUTP $load] [list load OUTN $load]]
+    set crossing [expr {max(0.0, $vdd - $latch_threshold - $pmos_threshold)}]
+    return [dict create \
+        evaluation [list [concat $common [list \
+            [list pin CLK $vdd] \
+            [list hold integration_p $vdd $hold_resistance] \
+            [list hold integration_n $vdd $hold_resistance] \
+            [list pin latch_p $vdd] [list pin latch_n $vdd]]] {integration_p integration_n}] \
+        regeneration [list [concat $common [list \
+            [list pin CLK $vdd] \
+            [list pin integration_p $crossing] [list pin integration_n $crossing] \
+            [list bridge latch_p latch_n $bridge]]] {latch_p latch_n}] \
+        reset [list [concat $common [list [list pin CLK 0]]] {integration_p}]]
+}
+
+# Role of a device in the noise runs: latch for the cross-coupled pairs,
+# reset for a PMOS that charges an integration node or a latch output from
+# VDD, other for the rest
+proc ::compsize::strongarm::noise_role {device} {
+    variable latch_nets
+    variable integration_nets
+    set gate [string tolower [dict get $device gate]]
+    set channel [string tolower [list [dict get $device drain] [dict get $device source]]]
+    set latched [llength [lmap net $channel { expr {$net in $latch_nets ? $net : [continue]} }]]
+    if {$gate in $latch_nets && $latched > 0} {
+        return latch
+    }
+    if {[dict get $device type] eq "p" && $gate ni $latch_nets && "vdd" in $channel
+            && [llength [lmap net $channel { expr {$net in [concat $latch_nets $integration_nets] ? $net : [continue]} }]] > 0} {
+        return reset
+    }
+    return other
+}
