@@ -643,14 +643,18 @@ namespace eval ::compsize::strongarm {
 }
 
 # Static cases of the noise calibration and checks, in the order in which a
-# device takes its calibration, each with its items and the nets compared.
+# device takes its calibration, each with its items, the nets compared and
+# the reference of the check, .noise or kT/C (thermal).
 # CONTEXT holds vdd, input_cm, load, latch_threshold, pmos_threshold and
 # bridge, the resistance across the latch outputs in the regeneration case.
 # That case holds the integration nodes a latch PMOS threshold under VDD
 # less the latch threshold, or at VSS where the two thresholds exceed VDD,
 # where the transient stands when the latch PMOS joins. At VDD less the
 # latch threshold alone both latch pairs conduct only nanoamperes, and
-# their noise there says nothing of regeneration.
+# their noise there says nothing of regeneration. The reset case holds the
+# internal clock at VSS, because the clock buffer's noise would otherwise
+# reach the integration node through the reset switch's gate and the node
+# would not show the switch's kT/C alone.
 proc ::compsize::strongarm::noise_cases {context} {
     variable hold_resistance
     dict with context {}
@@ -662,12 +666,12 @@ proc ::compsize::strongarm::noise_cases {context} {
             [list pin CLK $vdd] \
             [list hold integration_p $vdd $hold_resistance] \
             [list hold integration_n $vdd $hold_resistance] \
-            [list pin latch_p $vdd] [list pin latch_n $vdd]]] {integration_p integration_n}] \
+            [list pin latch_p $vdd] [list pin latch_n $vdd]]] {integration_p integration_n} noise] \
         regeneration [list [concat $common [list \
             [list pin CLK $vdd] \
             [list pin integration_p $crossing] [list pin integration_n $crossing] \
-            [list bridge latch_p latch_n $bridge]]] {latch_p latch_n}] \
-        reset [list [concat $common [list [list pin CLK 0]]] {integration_p}]]
+            [list bridge latch_p latch_n $bridge]]] {latch_p latch_n} noise] \
+        reset [list [concat $common [list [list pin CLK 0] [list pin clock_internal 0]]] {integration_p} thermal]]
 }
 
 # Role of a device in the noise runs: latch for the cross-coupled pairs,
@@ -687,4 +691,22 @@ proc ::compsize::strongarm::noise_role {device} {
         return reset
     }
     return other
+}
+
+# Resistance across the latch outputs in the regeneration case that leaves
+# the latch the conductance of one side's transconductance, so that the
+# case is stable and its bandwidth that of regeneration. POINTS are the
+# calibration's measured values by device and case.
+proc ::compsize::strongarm::noise_bridge {cell points} {
+    set transconductance 0.0
+    foreach device [dict get $cell devices] {
+        set name [dict get $device name]
+        if {[noise_role $device] eq "latch" && [dict exists $points $name regeneration]} {
+            set transconductance [expr {$transconductance + [dict get $points $name regeneration gm]}]
+        }
+    }
+    if {$transconductance <= 0} {
+        ::compsize::fail "noise: the latch conducts nothing in the regeneration case"
+    }
+    return [expr {2.0 / $transconductance}]
 }

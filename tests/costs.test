@@ -90,4 +90,44 @@ test costs-2.5 {a run folder whose name is no corner fails} -body {
     refused {::compsize::costs::read $folder}
 } -result {1 COMPSIZE 1}
 
+# ------------------------------------------------------------------------------
+# Command benches
+# ------------------------------------------------------------------------------
+
+proc command_copy {name} {
+    global scratch root
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file mkdir $scratch
+    file copy [file join $root tests cases costs command] $folder
+    return $folder
+}
+
+test costs-3.1 {a command bench is counted by the starts and seconds it reports} -body {
+    lassign [::compsize::costs::read [command_copy reported]] runs checks
+    dict get $runs {noise tt}
+} -result {7 540.5}
+
+test costs-3.2 {a command bench that reports starts without seconds fails} -body {
+    set folder [command_copy half]
+    ::compsize::write_file [file join $folder spec noise tt command.log] "ngspice_starts = 7\n"
+    refused {::compsize::costs::read $folder}
+} -result {1 COMPSIZE 1}
+
+test costs-3.3 {a command bench that reports a garbled count fails} -body {
+    set folder [command_copy garbled]
+    ::compsize::write_file [file join $folder spec noise tt command.log] "ngspice_starts = 7.5\nngspice_seconds = 10\n"
+    refused {::compsize::costs::read $folder}
+} -result {1 COMPSIZE 1}
+
+test costs-3.4 {a command bench that reports nothing counts one start over its wall time} -body {
+    set folder [command_copy silent]
+    set log [file join $folder spec noise tt command.log]
+    ::compsize::write_file $log "noise_sigma_mv = 0.4524\n"
+    exec touch -d @1000000000 $log.cmd
+    exec touch -d @1000000012 $log
+    lassign [::compsize::costs::read $folder] runs checks
+    dict get $runs {noise tt}
+} -result {1 12.0}
+
 cleanupTests

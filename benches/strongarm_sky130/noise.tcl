@@ -15,7 +15,7 @@ set clock_edge       5e-11
 set load             5e-15
 
 # Method
-set interval         10e-12
+set interval         7.142857e-12
 set step             5e-12
 set levels           9
 set decisions        64

@@ -22,8 +22,40 @@ proc ::compsize::costs::run_seconds {folder} {
     ::compsize::fail "$folder: no run log with its command file, so the run's time is unknown"
 }
 
+# Starts and seconds that a command bench reported of its own ngspice runs
+# as ngspice_starts and ngspice_seconds in its log, or nothing where it
+# reported neither
+proc ::compsize::costs::reported {point} {
+    set log [file join $point command.log]
+    if {![file exists $log]} {
+        return {}
+    }
+    set values [dict create]
+    foreach line [split [::compsize::read_file $log] \n] {
+        if {[regexp {^\s*ngspice_(starts|seconds)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || $value < 0} {
+                ::compsize::fail "$log: ngspice_$name = $value is no count or time"
+            }
+            dict set values $name $value
+        }
+    }
+    if {[dict size $values] == 0} {
+        return {}
+    }
+    foreach name {starts seconds} {
+        if {![dict exists $values $name]} {
+            ::compsize::fail "$log: gives ngspice starts or seconds without the other"
+        }
+    }
+    if {![string is integer -strict [dict get $values starts]]} {
+        ::compsize::fail "$log: ngspice_starts = [dict get $values starts] is no count"
+    }
+    return [list [dict get $values starts] [dict get $values seconds]]
+}
+
 # Returns {bench corner starts seconds} rows and {check seconds} rows of a
-# sign-off run folder
+# sign-off run folder. A command bench that reports its own ngspice runs is
+# counted by them, because its command starts several.
 proc ::compsize::costs::read {folder} {
     set report [file join $folder report.json]
     if {![file readable $report]} {
@@ -56,7 +88,11 @@ proc ::compsize::costs::read {folder} {
                     set entry {0 0}
                 }
                 lassign $entry starts seconds
-                set entry [list [expr {$starts + 1}] [expr {$seconds + [run_seconds $point]}]]
+                set own [reported $point]
+                if {[llength $own] == 0} {
+                    set own [list 1 [run_seconds $point]]
+                }
+                set entry [list [expr {$starts + [lindex $own 0]}] [expr {$seconds + [lindex $own 1]}]]
             }
         }
     }

@@ -6,6 +6,8 @@ namespace eval ::compsize::netlist {
     # Noise conductance that every source keeps, so that the square root
     # never reaches zero, where its derivative stalls the Newton steps. It
     # adds about 4e-15 A per root hertz, far under any conducting device.
+    # The root takes the magnitude, because a Newton step can pass through
+    # overdrives that make the sum negative before it converges.
     variable conductance_floor 1e-9
 
     variable boltzmann  1.380649e-23
@@ -265,13 +267,13 @@ proc ::compsize::netlist::groups {cell sources} {
                 drain [dict get $device drain] source [dict get $device source] \
                 members {} a 0.0 b 0.0 threshold {} slope {}]
         }
-        dict with groups $key {
-            lassign $calibration device_a device_b device_threshold device_slope
-            lappend members $name
-            set a [expr {$a + $device_a}]
-            set b [expr {$b + $device_b}]
-            lappend threshold $device_threshold
-            lappend slope $device_slope
+        lassign $calibration device_a device_b device_threshold device_slope
+        dict update groups $key group {
+            dict lappend group members $name
+            dict set group a [expr {[dict get $group a] + $device_a}]
+            dict set group b [expr {[dict get $group b] + $device_b}]
+            dict lappend group threshold $device_threshold
+            dict lappend group slope $device_slope
         }
     }
     set result {}
@@ -287,10 +289,11 @@ proc ::compsize::netlist::groups {cell sources} {
 
 # Text of the cell as a subcircuit whose sourced devices carry a
 # channel-noise current from drain to source. SOURCES maps a device name to
-# its calibration {a b threshold slope}: the noise conductance is a times
-# the difference of the smoothed pinch-off overdrives at the source and
-# drain ends plus b times the one at the drain end, so that it follows the
-# device from weak inversion through saturation to a switch in triode. The
+# its calibration {a b threshold slope}. From the smoothed pinch-off
+# overdrives U_f and U_r at the source and drain ends, the noise conductance
+# is a (U_f - U_r)^2 / (U_f + U_r) plus 2 b U_f U_r / (U_f + U_r), so that it
+# follows the device from weak inversion through saturation to a switch in
+# triode. The
 # unit trnoise source has an rms of 1 V over samples INTERVAL apart, so its
 # one-sided density is 2 INTERVAL V^2/Hz, and the root is scaled to 4 k T G.
 # The parameter noise_scale multiplies every source.
@@ -301,6 +304,10 @@ proc ::compsize::netlist::rewrite {cell sources temperature interval} {
     set kelvin [expr {$temperature + 273.15}]
     set density [expr {4.0 * $boltzmann * $kelvin / (2.0 * $interval)}]
     set scale [format %.6g [expr {$boltzmann * $kelvin / $charge}]]
+
+    # The overdrives stand on nodes of their own in mV, where ngspice's
+    # voltage tolerance of 1 uV leaves them a fine grain.
+    set millivolt 1e3
 
     set added [dict create]
     foreach group [groups $cell $sources] {
@@ -316,11 +323,15 @@ proc ::compsize::netlist::rewrite {cell sources temperature interval} {
                 set forward "$pinch-(v($bulk)-$high)"
                 set reverse "$pinch-(v($bulk)-$low)"
             }
-            set conductance [format "%.6g*ln(1+exp((%s)/%s))+%.6g*ln(1+exp((%s)/%s))+%.3g" \
-                [expr {$a * $scale}] $forward $scale [expr {($b - $a) * $scale}] $reverse $scale $conductance_floor]
+            set f "v(noise_forward_$name)"
+            set r "v(noise_reverse_$name)"
+            set conductance [format "%.6g*(%s-%s)^2/(%s+%s+1e-30)+%.6g*%s*%s/(%s+%s+1e-30)+%.3g" \
+                [expr {$a / $millivolt}] $f $r $f $r [expr {2.0 * $b / $millivolt}] $f $r $f $r $conductance_floor]
             dict set added [lindex $members end] [list \
+                "bnoise_forward_$name noise_forward_$name 0 v = [format %.6g [expr {$millivolt * $scale}]]*ln(1+exp(($forward)/$scale))" \
+                "bnoise_reverse_$name noise_reverse_$name 0 v = [format %.6g [expr {$millivolt * $scale}]]*ln(1+exp(($reverse)/$scale))" \
                 "vnoise_$name noise_unit_$name 0 dc 0 trnoise(1 [format %.6g $interval] 0 0)" \
-                "bnoise_$name $drain $source i = noise_scale*v(noise_unit_$name)*sqrt([format %.6g $density]*($conductance))"]
+                "bnoise_$name $drain $source i = noise_scale*v(noise_unit_$name)*sqrt([format %.6g $density]*abs($conductance))"]
         }
     }
 

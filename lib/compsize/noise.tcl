@@ -7,8 +7,10 @@ namespace eval ::compsize::noise {
     # the flicker corner of the kit's core devices
     variable density_band {0.9e9 1.1e9}
 
-    # A device conducts above this channel current in A
-    variable least_current 1e-9
+    # A device conducts above this channel current in A or this channel
+    # conductance in S, a switch at zero V_DS carrying no current
+    variable least_current     1e-9
+    variable least_conductance 1e-6
 
     # Region of a device at a static case, from its smoothed overdrives at
     # the drain and source ends
@@ -17,8 +19,10 @@ namespace eval ::compsize::noise {
     variable triode     0.5
 
     # Reverse body bias in V of the second copy that gives each device's
-    # body effect
+    # body effect, and the drain step of the third, which gives the
+    # conductance at the terminals with the diffusion resistances in series
     variable body_step  0.2
+    variable drain_step 1e-3
 
     variable boltzmann  1.380649e-23
     variable charge     1.602176634e-19
@@ -110,7 +114,8 @@ proc ::compsize::noise::case_instance {name} {
 
 # One deck with an instance of the cell in each static case, which lists the
 # expanded devices and prints every device net. CASES maps a case name to
-# {items compare}, and CELL has the nets that the cases hold exposed.
+# {items compare reference}, and CELL has the nets that the cases hold
+# exposed.
 proc ::compsize::noise::operating_deck {head cell cases ground} {
     set lines [list "noise calibration operating points" {*}$head [::compsize::netlist::subcircuit $cell]]
     set prints {}
@@ -167,6 +172,7 @@ proc ::compsize::noise::biases {cell cases values ground} {
 proc ::compsize::noise::device_deck {head cell biases} {
     variable density_band
     variable body_step
+    variable drain_step
     set lines [list "noise calibration devices" {*}$head \
         "vreference reference 0 dc 0 ac 1" "rreference reference 0 1k noisy=0"]
     set analyses {}
@@ -191,12 +197,16 @@ proc ::compsize::noise::device_deck {head cell biases} {
                 "fcopy$index o$index 0 vsense$index 1" \
                 "rcopy$index o$index 0 1 noisy=0" \
                 "vbody$index body$index 0 dc [format %.9g $shifted]" \
-                "xbody$index d$index g$index s$index body$index $model [join [dict get $device parameters]]"
+                "xbody$index d$index g$index s$index body$index $model [join [dict get $device parameters]]" \
+                "vstep$index step$index 0 dc [format %.9g [expr {$drain + $drain_step}]]" \
+                "xstep$index step$index g$index s$index b$index $model [join [dict get $device parameters]]"
             set inner [inner_name x$index $model]
             foreach parameter {id vth gm gds} {
                 lappend prints "let ${parameter}_$index = @$inner\[$parameter\]" "print ${parameter}_$index"
             }
-            lappend prints "let body_$index = @[inner_name xbody$index $model]\[vth\]" "print body_$index"
+            lappend prints "let body_$index = @[inner_name xbody$index $model]\[vth\]" "print body_$index" \
+                "let terminal_$index = abs(@[inner_name xstep$index $model]\[id\] - @${inner}\[id\]) / $drain_step" \
+                "print terminal_$index"
             lappend analyses \
                 "noise v(o$index) vreference lin 3 [join $density_band]" \
                 "let density_$index = mean(noise[expr {2 * $index - 1}].onoise_spectrum^2)" \
@@ -213,13 +223,14 @@ proc ::compsize::noise::device_deck {head cell biases} {
 # ------------------------------------------------------------------------------
 
 # Measured values of the isolated copies as device -> case -> {id vth gm
-# gds density body}, body being the threshold with the body reversed
-# further by the body step
+# gds density body terminal}, body being the threshold with the body
+# reversed further by the body step and terminal the conductance at the
+# drain terminal
 proc ::compsize::noise::points {measured order} {
     set result [dict create]
     dict for {index entry} $order {
         lassign $entry case name
-        foreach key {id vth gm gds density body} {
+        foreach key {id vth gm gds density body terminal} {
             dict set result $name $case $key \
                 [::compsize::ngspice::value $measured ${key}_$index "noise calibration of $name at $case"]
         }
@@ -261,10 +272,26 @@ proc ::compsize::noise::overdrives {type bias threshold slope thermal_voltage} {
     return [list [softplus $forward $thermal_voltage] [softplus $reverse $thermal_voltage]]
 }
 
+# The two terms of the noise conductance from the overdrives at the source
+# and drain ends: (U_f - U_r)^2 / (U_f + U_r), which is U_f in saturation,
+# and 2 U_f U_r / (U_f + U_r), which is the overdrive of a channel at zero
+# V_DS and vanishes in saturation. Both are flat in V_DS near zero, so the
+# fluctuation of a switch's own V_DS adds nothing to its noise.
+proc ::compsize::noise::shape {forward reverse} {
+    set sum [expr {$forward + $reverse}]
+    if {$sum <= 0} {
+        return {0.0 0.0}
+    }
+    return [list [expr {($forward - $reverse) ** 2 / $sum}] [expr {2.0 * $forward * $reverse / $sum}]]
+}
+
 proc ::compsize::noise::softplus {x scale} {
     set ratio [expr {$x / $scale}]
     if {$ratio > 40} {
         return $x
+    }
+    if {$ratio < -700} {
+        return 0.0
     }
     return [expr {$scale * log(1.0 + exp($ratio))}]
 }
@@ -303,16 +330,24 @@ proc ::compsize::noise::channel_width {device} {
 }
 
 # Each device's calibration {a b threshold slope}. The noise conductance is
-# a times the difference of the source and drain overdrives, which a
-# saturated device gives as gamma g_m, plus b times the drain overdrive,
-# which a switch in triode gives as g_ds. A device takes its threshold and
+# a times the saturation term of the overdrives, which a saturated device
+# gives as gamma g_m, plus b times their conduction term, which a switch in
+# triode gives as g_ds. A device takes its threshold and
 # slope factor from the first case, in the order given, where it conducts,
-# a from the first where it is saturated and b from the first where its
-# channel is in triode, after the part that a already gives. A device with
-# no such case takes the median of its type per width. TEMPERATURE is in
-# Celsius.
+# a from the .noise density of the first where it is saturated and b from
+# the g_ds of the first where its channel is in triode, after the part that
+# a already gives. A device with no such case takes the median of its type
+# per width. TEMPERATURE is in Celsius.
+#
+# The switch takes its conductance at the terminals rather than its .noise
+# density, because the kit's noise model gives a channel at zero V_DS about
+# 0.64 of 4 k T g_ds, where thermal equilibrium demands 4 k T times the
+# terminal conductance and the reset noise must be kT/C. The model's own
+# g_ds leaves out the diffusion resistances in series, which in the
+# schematic netlist cut a 1 um reset switch from 324 uS to 241 uS.
 proc ::compsize::noise::calibrate {cell biases measured order temperature} {
     variable least_current
+    variable least_conductance
     variable saturated
     variable triode
     variable boltzmann
@@ -331,7 +366,7 @@ proc ::compsize::noise::calibrate {cell biases measured order temperature} {
         }
         set chosen [lindex [dict keys [dict get $points $name]] 0]
         dict for {case point} [dict get $points $name] {
-            if {abs([dict get $point id]) > $least_current || [dict get $point gds] > 1e-6} {
+            if {abs([dict get $point id]) > $least_current || [dict get $point gds] > $least_conductance} {
                 set chosen $case
                 break
             }
@@ -355,13 +390,14 @@ proc ::compsize::noise::calibrate {cell biases measured order temperature} {
                 set density [expr {[dict get $point density] / $thermal}]
                 set current [expr {abs([dict get $point id])}]
                 lassign [overdrives $type [dict get $biases $case $name] $threshold $slope $thermal_voltage] forward reverse
+                lassign [shape $forward $reverse] saturation conduction
                 if {$field eq "a" && $current > $least_current && $reverse < $saturated * $forward} {
-                    dict set own $name a [expr {$density / ($forward - $reverse)}]
+                    dict set own $name a [expr {$density / $saturation}]
                     break
                 }
                 if {$field eq "b" && $reverse > $triode * $forward && $reverse > 4.0 * $thermal_voltage} {
                     set a [coefficient $own $per_width a $device]
-                    dict set own $name b [expr {max(0.0, $density - $a * ($forward - $reverse)) / $reverse}]
+                    dict set own $name b [expr {max(0.0, [dict get $point terminal] - $a * $saturation) / $conduction}]
                     break
                 }
             }
@@ -421,6 +457,7 @@ proc ::compsize::noise::calibration {head cell cases ground temperature folder} 
 # number of ngspice starts that this took.
 proc ::compsize::noise::coverage {head cell cases ground deck listed folder} {
     variable least_current
+    variable least_conductance
     set known {}
     dict for {case entry} $cases {
         foreach device [dict get $cell devices] {
@@ -433,14 +470,18 @@ proc ::compsize::noise::coverage {head cell cases ground deck listed folder} {
     }
     set prints {}
     foreach name $unknown index [lsearch -all $unknown *] {
-        lappend prints "let current_$index = @$name\[id\]" "print current_$index"
+        foreach parameter {id gds} {
+            lappend prints "let ${parameter}_$index = @$name\[$parameter\]" "print ${parameter}_$index"
+        }
     }
     set text [regsub {\nlisting e\nop\n.*\.endc\n} $deck "\nop\n[join $prints \n]\n.endc\n"]
     set values [::compsize::ngspice::values [::compsize::ngspice::run $text $folder unknown]]
     foreach name $unknown index [lsearch -all $unknown *] {
-        set current [::compsize::ngspice::value $values current_$index "noise coverage"]
-        if {abs($current) > $least_current} {
-            ::compsize::fail "noise: $name conducts [format %.3g $current] A in a static case and has no noise source"
+        set current [::compsize::ngspice::value $values id_$index "noise coverage"]
+        set conductance [::compsize::ngspice::value $values gds_$index "noise coverage"]
+        if {abs($current) > $least_current || $conductance > $least_conductance} {
+            ::compsize::fail "noise: $name conducts [format %.3g $current] A and [format %.3g $conductance] S\
+                in a static case and has no noise source"
         }
     }
     return 1
@@ -454,14 +495,16 @@ proc ::compsize::noise::coverage {head cell cases ground deck listed folder} {
 # nets of a static case in a transient with the noise sources against
 # .noise integrated from the inverse of the record length to half the
 # inverse of the sample interval. For a single net it also measures the
-# net's capacitance at 100 GHz, for the kT/C comparison.
+# net's capacitance at 1 GHz, for the kT/C comparison.
 proc ::compsize::noise::check_deck {head cell sources case entry temperature interval record} {
     lassign $entry items compare
     set cell [::compsize::netlist::expose $cell [case_nets [dict create $case $entry]]]
     set instance [case_instance $case]
     set nodes [lmap net $compare { ::compsize::netlist::probe $cell $instance $net $case VSS }]
+    # The run stops half a sample off the trnoise grid, because a sample
+    # on the last time point can stop ngspice with a time step too small.
     set settle [format %.6g [expr {$record / 20.0}]]
-    set stop [format %.6g [expr {$record / 20.0 + $record}]]
+    set stop [format %.6g [expr {$record / 20.0 + $record + $interval / 2.0}]]
     set step [format %.6g $interval]
 
     set lines [list "noise static check $case" {*}$head ".param noise_scale=1" \
@@ -474,8 +517,8 @@ proc ::compsize::noise::check_deck {head cell sources case entry temperature int
         "let integrated = onoise_total^2" "print integrated"]
     if {[llength $nodes] == 1} {
         lappend lines "iprobe 0 [lindex $nodes 0] dc 0 ac 1"
-        lappend control "ac lin 1 100g 100g" \
-            "let capacitance = imag(1 / v([lindex $nodes 0])) / (2 * pi * 100e9)" "print capacitance"
+        lappend control "ac lin 1 1g 1g" \
+            "let capacitance = imag(1 / v([lindex $nodes 0])) / (2 * pi * 1e9)" "print capacitance"
     }
     lappend control \
         "tran $step $stop 0 $step" \
@@ -487,9 +530,10 @@ proc ::compsize::noise::check_deck {head cell sources case entry temperature int
     return [join [concat $lines $control [list .end]] \n]\n
 }
 
-# Figures of a static check's log: transient and integrated variance, and
-# for a single net its capacitance and kT/C
-proc ::compsize::noise::check_figures {log case temperature} {
+# Figures of a static check's log: transient and integrated variance, for
+# a single net its capacitance and kT/C, and the ratio of the transient
+# variance to the REFERENCE, .noise or kT/C (thermal)
+proc ::compsize::noise::check_figures {log case temperature reference} {
     variable boltzmann
     set values [::compsize::ngspice::values $log]
     set result [dict create]
@@ -501,7 +545,8 @@ proc ::compsize::noise::check_figures {log case temperature} {
         dict set result capacitance $capacitance
         dict set result thermal [expr {$boltzmann * ($temperature + 273.15) / $capacitance}]
     }
-    dict set result ratio [expr {[dict get $result transient] / [dict get $result integrated]}]
+    set reference [expr {$reference eq "thermal" ? "thermal" : "integrated"}]
+    dict set result ratio [expr {[dict get $result transient] / [dict get $result $reference]}]
     return $result
 }
 
@@ -532,7 +577,8 @@ proc ::compsize::noise::input_wave {context differences} {
 
 # Deck of one run of cycles, one input difference per cycle, which prints
 # the output difference at the end of each evaluation. CONTEXT is that of
-# the bench writer.
+# the bench writer. The run stops half a sample short of the last period,
+# off the trnoise grid, for the reason given at the static checks.
 proc ::compsize::noise::decision_deck {head netlist context differences interval} {
     set timing [dict get $context timing]
     set period [dict get $timing period]
@@ -543,13 +589,40 @@ proc ::compsize::noise::decision_deck {head netlist context differences interval
         [::compsize::benches::inputs $context [input_wave $context $differences]] \
         [::compsize::benches::cell $context]]
     set step [format %.6g $interval]
+    set stop [format %.6g [expr {$count * $period - $interval / 2.0}]]
     set control [list ".control" "set num_threads=1" "save v(outp) v(outn) v(vdd)" \
-        "tran $step [format %.6g [expr {$count * $period}]] 0 $step" "let difference = v(outp) - v(outn)"]
+        "tran $step $stop 0 $step" "let difference = v(outp) - v(outn)"]
     for {set k 0} {$k < $count} {incr k} {
         lappend control "meas tran decision_$k find difference at=[format %.6g [::compsize::benches::read_time $timing $k]]"
     }
     lappend control ".endc"
     return [join [concat $lines $control [list .end]] \n]\n
+}
+
+# Runs the static checks of the topology on netlist TEXT at one CORNER
+# {name temperature supply}, side by side, and returns each case's figures
+# with the calibration under the key calibration
+proc ::compsize::noise::static_checks {head text kit settings corner interval record folder} {
+    dict with corner {}
+    set topology [dict get $settings topology]
+    set cell [::compsize::netlist::read $text [dict get $settings cell] $kit]
+    set context [dict create vdd $supply input_cm [dict get $settings input_cm] load [dict get $settings load] \
+        latch_threshold [dict get $settings latch_threshold $name] \
+        pmos_threshold [dict get $settings pmos_threshold $name] bridge 1e5]
+    set calibration [calibration $head $cell [::compsize::${topology}::noise_cases $context] VSS \
+        $temperature [file join $folder calibration]]
+    dict set context bridge [::compsize::${topology}::noise_bridge $cell [dict get $calibration points]]
+    set cases [::compsize::${topology}::noise_cases $context]
+    set runs {}
+    dict for {case entry} $cases {
+        lappend runs [list [check_deck $head $cell [dict get $calibration sources] $case $entry \
+            $temperature $interval $record] [file join $folder $case] check]
+    }
+    set result [dict create calibration $calibration]
+    foreach case [dict keys $cases] log [::compsize::ngspice::run_all $runs [dict get $settings jobs]] {
+        dict set result $case [check_figures $log $case $temperature [lindex [dict get $cases $case] 2]]
+    }
+    return $result
 }
 
 # ==============================================================================
@@ -562,10 +635,13 @@ namespace eval ::compsize::noise {
     variable settings_numbers {input_cm clock clock_edge load interval step levels decisions span probes runs jobs}
     variable corner_values    {predicted latch_threshold pmos_threshold}
 
-    # Method of the bench
+    # Method of the bench. The trnoise sample interval is 50 ps over 7, the
+    # largest of the intervals that put every clock and input corner
+    # midway between two samples that passed the static checks at every
+    # corner.
     #   name        value
     variable method {
-        interval    10e-12
+        interval    7.142857e-12
         step        5e-12
         levels      9
         decisions   64
@@ -679,23 +755,29 @@ proc ::compsize::noise::gcd {a b} {
     return $a
 }
 
-# Decision of each cycle of a run log, 1 where OUTP won. A cycle that the
-# log does not give, or whose outputs part by less than half the supply,
-# fails the run, because ngspice can stop a long run early.
+# Decision of each cycle of a run log, 1 where OUTP won, and the number of
+# slow cycles, whose outputs were less than half the supply apart when the
+# evaluation ended. A slow cycle counts by the sign of its outputs, which
+# regeneration has already set. A cycle that the log does not give fails
+# the run, because ngspice can stop a long run early.
 proc ::compsize::noise::decisions {log count supply} {
     set values [::compsize::ngspice::values $log]
     set result {}
+    set slow 0
     for {set k 0} {$k < $count} {incr k} {
         if {![dict exists $values decision_$k]} {
             ::compsize::fail "noise: the run gave [llength $result] of $count decisions"
         }
         set difference [dict get $values decision_$k]
+        if {$difference == 0} {
+            ::compsize::fail "noise: cycle $k ended with both outputs equal"
+        }
         if {abs($difference) < 0.5 * $supply} {
-            ::compsize::fail "noise: cycle $k ended undecided, its outputs [format %.3g $difference] V apart"
+            incr slow
         }
         lappend result [expr {$difference > 0}]
     }
-    return $result
+    return [list $result $slow]
 }
 
 # Deck of the coarse pass, a bisection without noise sources on the cell
@@ -747,7 +829,7 @@ proc ::compsize::noise::measure {head text kit settings corner folder {roles {}}
     set topology [dict get $settings topology]
     foreach key {predicted latch_threshold pmos_threshold} {
         if {![dict exists $settings $key $name]} {
-            ::compsize::fail "noise: the settings have no $key($name)"
+            ::compsize::fail "noise: the settings have no ${key}($name)"
         }
     }
     if {$predicted eq ""} {
@@ -812,8 +894,11 @@ proc ::compsize::noise::measure {head text kit settings corner folder {roles {}}
     incr starts [llength $decks]
     set ups [lrepeat $levels 0]
     set totals [lrepeat $levels 0]
+    set slow 0
     foreach log $logs part $parts {
-        foreach j $part decision [decisions $log [llength $part] $supply] {
+        lassign [decisions $log [llength $part] $supply] made late
+        incr slow $late
+        foreach j $part decision $made {
             lset ups $j [expr {[lindex $ups $j] + $decision}]
             lset totals $j [expr {[lindex $totals $j] + 1}]
         }
@@ -824,6 +909,13 @@ proc ::compsize::noise::measure {head text kit settings corner folder {roles {}}
     set path [file join $folder counts.txt]
     ::compsize::probit::write_counts $path $counts
     set fit [::compsize::probit::fit [::compsize::probit::read_counts $path]]
+    set seconds 0.0
+    foreach deck [glob -nocomplain -directory $folder -- */*.sp] {
+        set log [file rootname $deck].log
+        if {[file exists $log]} {
+            set seconds [expr {$seconds + max(0.0, [::compsize::costs::modified $log] - [::compsize::costs::modified $deck])}]
+        }
+    }
     return [dict create \
         noise_sigma_mv       [format %.4f [expr {1e3 * [dict get $fit sigma]}]] \
         noise_sigma_error_mv [format %.4f [expr {1e3 * [dict get $fit sigma_error]}]] \
@@ -831,5 +923,7 @@ proc ::compsize::noise::measure {head text kit settings corner folder {roles {}}
         noise_trip_mv        [format %.4f [expr {1e3 * $trip}]] \
         noise_inner_levels   [dict get $fit inner] \
         noise_decisions      [llength $order] \
-        noise_starts         $starts]
+        noise_slow_decisions $slow \
+        ngspice_starts       $starts \
+        ngspice_seconds      [format %.1f $seconds]]
 }

@@ -1,0 +1,1 @@
+tclsh bin/compsize noise-bench

@@ -13,6 +13,8 @@ A designer on a fresh machine runs two commands from the project's root.
 
 Other targets are `make views` (every generated view, into `build/` only, as CI builds them), `make save` (those views copied into `design/` and `benches/`), `make layout` (the GDS in `build/layout/`) and `make signoff`. After a sign-off run, `tclsh bin/compsize costs build/signoff/strongarm_sky130` prints the ngspice starts and seconds of each bench and corner.
 
+The noise bench is a command that `signoff` runs at each corner, `tclsh bin/compsize noise-bench build/benches/strongarm_sky130/noise.tcl`. It gives every MOSFET of the netlist it is handed a trnoise-driven channel-noise source, calibrated at three static cases with `.noise` and `.op`, and fits the input-referred sigma to 576 noisy decisions. On the schematic it runs through `signoff sim signoff/strongarm_sky130.toml noise --corner tt --schematic`. `tclsh bin/compsize noise-checks SETTINGS NETLIST CORNER INTERVAL FOLDER` runs the three static checks of the sources at one trnoise sample interval. The method and its figures are in `doc/transient_noise.rst`.
+
 ## 2. Tools
 
 The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, which CI prints.
@@ -32,7 +34,7 @@ The folders follow the data flow from target to signed-off cell.
 | `benches/CELL/` | Generated ngspice benches |
 | `layout/sky130/` | Magic layout generators |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `tests/` | Test suites, `cases/`, `fixtures/`, `faults/` and `misses` |
+| `tests/` | Test suites, `cases/`, `fixtures/`, `faults/` (patches that plant deliberate test bugs) and `misses` |
 | `doc/` | Design review and notes |
 
 Generated files carry their generator and the command that remakes them in their first line. GDS, waveforms and extraction results stay in `build/` and are never committed.
