@@ -182,7 +182,7 @@ test noise-2.5 {a calibration with a negative, missing or word value fails} -bod
 test noise-2.6 {the rewritten netlist keeps every line of the cell and adds only sources} -body {
     set cell [::compsize::netlist::read $extracted strongarm_sky130 $kit]
     set text [::compsize::netlist::rewrite $cell [uniform $cell] 27 $interval]
-    set body [lsearch -all -inline -not -regexp [::compsize::netlist::lines $text] {^(vnoise_|bnoise_|\.subckt|\.ends)}]
+    set body [lsearch -all -inline -not -regexp [::compsize::netlist::lines $text] {^(vnoise_|bnoise_|boverdrive_|\.subckt|\.ends)}]
     expr {$body eq [dict get $cell body]}
 } -result 1
 

@@ -328,8 +328,8 @@ proc ::compsize::netlist::rewrite {cell sources temperature interval} {
             set conductance [format "%.6g*(%s-%s)^2/(%s+%s+1e-30)+%.6g*%s*%s/(%s+%s+1e-30)+%.3g" \
                 [expr {$a / $millivolt}] $f $r $f $r [expr {2.0 * $b / $millivolt}] $f $r $f $r $conductance_floor]
             dict set added [lindex $members end] [list \
-                "bnoise_forward_$name noise_forward_$name 0 v = [format %.6g [expr {$millivolt * $scale}]]*ln(1+exp(($forward)/$scale))" \
-                "bnoise_reverse_$name noise_reverse_$name 0 v = [format %.6g [expr {$millivolt * $scale}]]*ln(1+exp(($reverse)/$scale))" \
+                "boverdrive_forward_$name noise_forward_$name 0 v = [format %.6g [expr {$millivolt * $scale}]]*ln(1+exp(($forward)/$scale))" \
+                "boverdrive_reverse_$name noise_reverse_$name 0 v = [format %.6g [expr {$millivolt * $scale}]]*ln(1+exp(($reverse)/$scale))" \
                 "vnoise_$name noise_unit_$name 0 dc 0 trnoise(1 [format %.6g $interval] 0 0)" \
                 "bnoise_$name $drain $source i = noise_scale*v(noise_unit_$name)*sqrt([format %.6g $density]*abs($conductance))"]
         }
