@@ -36,8 +36,8 @@ The ten faults of the first review are listed in the table below. A cover that n
      - Transient noise left out the latch and reset noise.
      - high
      - At a frozen start of evaluation the latch devices conduct nothing, so a per-device source sized there is zero, and a cell with 0.65 mV of total noise would read 0.59 mV.
-     - Every device gets a noise source whenever it conducts, tied to ``.noise`` by three static checks and a latch-only run.
-     - Step 2. Until then the input_noise row has no bench and stands open in ``signoff/pending``.
+     - Every MOSFET of the netlist that the noise bench is given carries a channel-noise source whose conductance follows its overdrives at both channel ends, calibrated in saturation from ``.noise`` and as a switch from its conductance at three static cases. A device that conducts in a static case without a source fails the run. Three static checks and a latch-only run tie the sources to ``.noise``, to kT/C and to the model.
+     - ``noise-2.1`` to ``noise-2.6`` (a source at every device of a schematic and of an extracted netlist), ``noise-3.1`` to ``noise-3.3`` (calibration, and a conducting device without a source that fails), ``noise-4.1`` to ``noise-4.3`` (the three static checks), ``noise-4.4`` to ``noise-4.6`` (planted sources off by a factor of 2, by a square root and by a two-sided density, each failing every check), ``noise-5.1`` and ``noise-5.2`` (latch and reset sources alone against the model's latch term) in ``tests/noise.test``, and the input_noise row of ``signoff run`` at every corner on the extracted cell.
    * - 3
      - A systematic offset after extraction voids the decision-time row.
      - high

@@ -118,7 +118,7 @@ test noise-1.4 {a netlist without the cell fails on one line} -body {
 } -result {1 COMPSIZE 1}
 
 test noise-1.5 {a cell without a MOSFET of the kit fails} -body {
-    refused {::compsize::netlist::read ".subckt strongarm_sky130 a b\nx1 a b a b nokit_nfet w=1\n.ends\n" strongarm_sky130 $kit}
+    refused {::compsize::netlist::read ".subckt strongarm_sky130 a b\nx1 a b a b other_device w=1\n.ends\n" strongarm_sky130 $kit}
 } -result {1 COMPSIZE 1}
 
 test noise-1.6 {a MOSFET with three nodes fails} -body {

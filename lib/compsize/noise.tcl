@@ -332,12 +332,12 @@ proc ::compsize::noise::channel_width {device} {
 # Each device's calibration {a b threshold slope}. The noise conductance is
 # a times the saturation term of the overdrives, which a saturated device
 # gives as gamma g_m, plus b times their conduction term, which a switch in
-# triode gives as g_ds. A device takes its threshold and
-# slope factor from the first case, in the order given, where it conducts,
-# a from the .noise density of the first where it is saturated and b from
-# the g_ds of the first where its channel is in triode, after the part that
-# a already gives. A device with no such case takes the median of its type
-# per width. TEMPERATURE is in Celsius.
+# triode gives as its conductance. A device takes its threshold and slope
+# factor from the first case, in the order given, where it conducts, a from
+# the .noise density of the first where it is saturated and b from the
+# terminal conductance of the first where its channel is in triode, after
+# the part that a already gives. A device with no such case takes the median
+# of its type per width. TEMPERATURE is in Celsius.
 #
 # The switch takes its conductance at the terminals rather than its .noise
 # density, because the kit's noise model gives a channel at zero V_DS about
@@ -358,7 +358,7 @@ proc ::compsize::noise::calibrate {cell biases measured order temperature} {
     set points [points $measured $order]
 
     # Threshold and slope factor
-    set shape [dict create]
+    set form [dict create]
     foreach device [dict get $cell devices] {
         set name [dict get $device name]
         if {![dict exists $points $name]} {
@@ -371,7 +371,7 @@ proc ::compsize::noise::calibrate {cell biases measured order temperature} {
                 break
             }
         }
-        dict set shape $name [body_effect [dict get $device type] [dict get $biases $chosen $name] \
+        dict set form $name [body_effect [dict get $device type] [dict get $biases $chosen $name] \
             [dict get $points $name $chosen]]
     }
 
@@ -385,7 +385,7 @@ proc ::compsize::noise::calibrate {cell biases measured order temperature} {
                 continue
             }
             set type [dict get $device type]
-            lassign [dict get $shape $name] threshold slope
+            lassign [dict get $form $name] threshold slope
             dict for {case point} [dict get $points $name] {
                 set density [expr {[dict get $point density] / $thermal}]
                 set current [expr {abs([dict get $point id])}]
@@ -410,9 +410,9 @@ proc ::compsize::noise::calibrate {cell biases measured order temperature} {
     set result [dict create]
     foreach device [dict get $cell devices] {
         set name [dict get $device name]
-        if {[dict exists $shape $name]} {
+        if {[dict exists $form $name]} {
             dict set result $name [list [coefficient $own $per_width a $device] \
-                [coefficient $own $per_width b $device] {*}[dict get $shape $name]]
+                [coefficient $own $per_width b $device] {*}[dict get $form $name]]
         }
     }
     return $result
