@@ -22,19 +22,19 @@ The figures of this note come from the runs in the table below. Each names its c
      - RUN_SIGNOFF_COMMIT
    * - static checks
      - ``tclsh bin/compsize noise-checks build/benches/strongarm_sky130/noise.tcl build/design/strongarm_sky130.spice CORNER INTERVAL FOLDER``, at each corner and interval of section 4
-     - RUN_CHECKS_COMMIT
+     - 92b2572
    * - five runs at tt
      - ``signoff sim signoff/strongarm_sky130.toml noise --corner tt``, five times
-     - RUN_SIMS_COMMIT
+     - 92b2572
    * - schematic at tt
      - ``signoff sim signoff/strongarm_sky130.toml noise --corner tt --schematic``
-     - RUN_SIMS_COMMIT
+     - 92b2572
    * - two more at ff_hot
      - ``signoff sim signoff/strongarm_sky130.toml noise --corner ff_hot``, twice
-     - RUN_SIMS_COMMIT
+     - 92b2572
    * - noise tests
      - ``tclsh tests/noise.test``
-     - RUN_TESTS_COMMIT
+     - 647445a
 
 2. Method
 ---------
@@ -148,12 +148,12 @@ The bench uses NT = 50/7 ps, with a transient step of at most NT. At 50/3 ps the
 5. Latch and reset alone
 ------------------------
 
-A run of the bench on the schematic at tt with only the latch and reset sources, ``noise-5.2``, gave LATCH_ALONE mV. The model's latch term, the reset noise of both integration nodes and the latch noise divided by the integration gain, is LATCH_MODEL mV for the same sizes without wiring, a ratio of LATCH_RATIO, within the 25 % that the test allows.
+A run of the bench on the schematic at tt with only the latch and reset sources, ``noise-5.2``, gave 0.171 mV, with a standard error of 0.012 mV. The model's latch term, the reset noise of both integration nodes and the latch noise divided by the integration gain, is 0.146 mV for the same sizes without wiring, a ratio of 1.17, within the 25 % that the test allows.
 
 6. Predicted against simulated
 ------------------------------
 
-The bench on the schematic at tt read SCHEMATIC_TT mV. Equation (4.6) with the latch term predicts 0.567 mV for the schematic, a ratio of SCHEMATIC_RATIO of simulated to predicted. The integrator model stops its gain at the latch threshold while the pair goes on integrating as the latch NMOS pull down, so it overstates the pair's noise.
+The bench on the schematic at tt read 0.454 mV, with a standard error of 0.032 mV. Equation (4.6) with the latch term predicts 0.567 mV for the schematic, a ratio of 0.80 of simulated to predicted. The integrator model stops its gain at the latch threshold while the pair goes on integrating as the latch NMOS pull down, so it overstates the pair's noise.
 
 7. Figures after extraction
 ---------------------------
@@ -171,7 +171,29 @@ At ss_cold, SLOW_SS decisions of 576 were still short of half the supply when th
 
 trnoise does not repeat from run to run, even with a fixed seed. Five runs of the bench at tt on the extracted cell gave the figures below.
 
-SCATTER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - noise_sigma_mv
+     - Standard error of the fit (mV)
+   * - 1
+     - 0.3997
+     - 0.0297
+   * - 2
+     - 0.4194
+     - 0.0307
+   * - 3
+     - 0.4218
+     - 0.0308
+   * - 4
+     - 0.3996
+     - 0.0299
+   * - 5
+     - 0.4201
+     - 0.0305
+
+The five figures have a mean of 0.412 mV and a standard deviation of 0.011 mV, 2.8 % of the mean, with a range of 0.400 mV to 0.422 mV. Each fit puts its own standard error at about 0.030 mV. The scatter of five runs is itself uncertain by about a third, and these five spread less than the fits' errors lead one to expect, which independent runs would do about one time in thirty. The margin of section 7 is therefore taken from the fits' errors, the larger of the two.
 
 9. Cost
 -------
