@@ -45,6 +45,18 @@ namespace eval ::compsize::probit {
 # Normal distribution
 # ------------------------------------------------------------------------------
 
+# Cody's rational function of X: the last numerator coefficient leads, and
+# the denominator's own leading coefficient is 1
+proc ::compsize::probit::rational {numerators denominators x} {
+    set numerator [expr {[lindex $numerators end] * $x}]
+    set denominator $x
+    foreach p [lrange $numerators 0 end-2] q [lrange $denominators 0 end-1] {
+        set numerator [expr {($numerator + $p) * $x}]
+        set denominator [expr {($denominator + $q) * $x}]
+    }
+    return [expr {($numerator + [lindex $numerators end-1]) / ($denominator + [lindex $denominators end])}]
+}
+
 # erfc(z) as {factor exponent}, the value being factor * exp(-exponent). The
 # exponent is kept apart so that log Phi stays finite where Phi underflows.
 proc ::compsize::probit::complementary_error {z} {
@@ -59,38 +71,16 @@ proc ::compsize::probit::complementary_error {z} {
 
     # Near zero
     if {$y <= 0.46875} {
-        set square [expr {$y * $y}]
-        set numerator [expr {[lindex $near_numerator 4] * $square}]
-        set denominator $square
-        foreach p [lrange $near_numerator 0 2] q [lrange $near_denominator 0 2] {
-            set numerator [expr {($numerator + $p) * $square}]
-            set denominator [expr {($denominator + $q) * $square}]
-        }
-        set error [expr {$z * ($numerator + [lindex $near_numerator 3]) \
-            / ($denominator + [lindex $near_denominator 3])}]
+        set error [expr {$z * [rational $near_numerator $near_denominator [expr {$y * $y}]]}]
         return [list [expr {1.0 - $error}] 0.0]
     }
 
     # Middle and far tail
     if {$y <= 4.0} {
-        set numerator [expr {[lindex $middle_numerator 8] * $y}]
-        set denominator $y
-        foreach p [lrange $middle_numerator 0 6] q [lrange $middle_denominator 0 6] {
-            set numerator [expr {($numerator + $p) * $y}]
-            set denominator [expr {($denominator + $q) * $y}]
-        }
-        set factor [expr {($numerator + [lindex $middle_numerator 7]) \
-            / ($denominator + [lindex $middle_denominator 7])}]
+        set factor [rational $middle_numerator $middle_denominator $y]
     } else {
         set inverse [expr {1.0 / ($y * $y)}]
-        set numerator [expr {[lindex $far_numerator 5] * $inverse}]
-        set denominator $inverse
-        foreach p [lrange $far_numerator 0 3] q [lrange $far_denominator 0 3] {
-            set numerator [expr {($numerator + $p) * $inverse}]
-            set denominator [expr {($denominator + $q) * $inverse}]
-        }
-        set factor [expr {$inverse * ($numerator + [lindex $far_numerator 4]) \
-            / ($denominator + [lindex $far_denominator 4])}]
+        set factor [expr {$inverse * [rational $far_numerator $far_denominator $inverse]}]
         set factor [expr {(1.0 / $root_pi - $factor) / $y}]
     }
 
