@@ -18,8 +18,8 @@ The figures of this note come from the runs in the table below. Each names its c
      - Command
      - Commit
    * - sign-off
-     - ``signoff run signoff/strongarm_sky130.toml`` in the project's folder
-     - RUN_SIGNOFF_COMMIT
+     - ``.ci/run`` on a clean clone with an empty HOME, with ``nproc`` at 8, and its ``signoff run signoff/strongarm_sky130.toml``
+     - 107d468
    * - static checks
      - ``tclsh bin/compsize noise-checks build/benches/strongarm_sky130/noise.tcl build/design/strongarm_sky130.spice CORNER INTERVAL FOLDER``, at each corner and interval of section 4
      - 92b2572
@@ -143,7 +143,7 @@ A trnoise sample that meets a corner of the clock or the inputs can leave ngspic
      - 0.933
      - 0.928
 
-The bench uses NT = 50/7 ps, with a transient step of at most NT. At 50/3 ps the reset case fails at tt and ff_hot, because the sinc\ :sup:`4` fall of the linearly interpolated trnoise spectrum cuts the variance of a node whose bandwidth is several GHz. 10 ps passed in this run, but with the reset case at ff_hot 1.5 % and the regeneration case at tt 2.3 % inside the bound. Two runs of the same checks at 50/7 ps and tt, the one in the table and one before it on the same method, differed by 3 % to 6 % in each case, so 10 ps would fail about as often as it passes. 50/7 ps is therefore the largest interval of the set that passes every check at every corner with room for that scatter, at least 6.6 %. The same spectral fall costs the regeneration case 5 % to 8 % at 50/7 ps, so the bench reads the latch's share of the noise a few percent low.
+The bench uses NT = 50/7 ps, with a transient step of at most NT. At 50/3 ps the reset case fails at tt and ff_hot, because the sinc\ :sup:`4` fall of the linearly interpolated trnoise spectrum cuts the variance of a node whose bandwidth is several GHz. 10 ps passed in this run, but with the reset case at ff_hot 1.5 % and the regeneration case at tt 2.3 % inside the bound. Two runs of the same checks at 50/7 ps and tt, the one in the table and one before it on the same method, differed by 3 % to 6 % in each case, so 10 ps would fail about as often as it passes. 50/7 ps is therefore the largest interval of the set that passes every check at every corner with room for that scatter, at least 6.6 %. The same spectral fall costs the regeneration case 6 % to 8 % at 50/7 ps, so the bench reads the latch's share of the noise a few percent low.
 
 5. Latch and reset alone
 ------------------------
@@ -160,11 +160,33 @@ The bench on the schematic at tt read 0.454 mV, with a standard error of 0.032 m
 
 The table gives the input_noise row as the sign-off run measured it on the extracted cell, with the standard error of each fit.
 
-SIGNOFF_TABLE
+.. list-table::
+   :header-rows: 1
 
-The row is met at every corner. The design aims at 0.50 mV after extraction, three standard errors under the limit, and ff_hot misses that aim. SCATTER_FF_SENTENCE The sizing search of the later step must bring ff_hot to 0.50 mV, and until then a sign-off run can read ff_hot over 0.6 mV by chance.
+   * - Corner
+     - noise_sigma_mv
+     - Standard error (mV)
+     - Levels strictly inside
+     - Slow decisions
+   * - tt
+     - 0.419
+     - 0.031
+     - 5
+     - 0
+   * - ss_cold
+     - 0.401
+     - 0.027
+     - 8
+     - 2
+   * - ff_hot
+     - 0.452
+     - 0.037
+     - 5
+     - 0
 
-At ss_cold, SLOW_SS decisions of 576 were still short of half the supply when the evaluation phase ended. There the latch NMOS and PMOS thresholds, 0.95 V and 0.86 V, add up to more than the 1.62 V supply, so the latch has almost no gain near its balance point and an input on the trip point takes long to resolve.
+The row is met at every corner of this run. The design aims at 0.50 mV after extraction, three standard errors under the limit, and ff_hot does not hold that aim. Two more runs of the bench at ff_hot on the extracted cell, at commit 92b2572, read 0.498 mV and 0.572 mV, with standard errors of 0.040 mV and 0.043 mV, so the three runs average 0.507 mV. A sign-off run can therefore read ff_hot over 0.6 mV by chance, roughly one run in twenty at the spread of these three, and the sizing search of the later step must bring ff_hot under 0.50 mV.
+
+At ss_cold, 2 decisions of 576 were still short of half the supply when the evaluation phase ended. There the latch NMOS and PMOS thresholds, 0.95 V and 0.86 V, add up to more than the 1.62 V supply, so the latch has almost no gain near its balance point and an input on the trip point takes long to resolve.
 
 8. Run-to-run scatter
 ---------------------
@@ -198,12 +220,14 @@ The five figures have a mean of 0.412 mV and a standard deviation of 0.011 mV, 2
 9. Cost
 -------
 
-COST_PARAGRAPH
+The bench makes 7 ngspice starts at each corner: the operating points and the device copies of the calibration, the coarse pass and four runs of 144 cycles, 598 cycles in all. Run alone at tt on the extracted cell (the first of the five runs of section 8), its runs took 1397 s, 2.4 s a cycle, and the bench 371 s of wall time with its four runs side by side. In the sign-off run of ``.ci/run``, where every bench and corner ran side by side on 8 cores, ``bin/compsize costs`` gave 7 starts and 2312 s to 2338 s of run time at each corner, the specification check took 623 s of wall time and CI 1023 s in all, of which 336 s were tests.
+
+The plan (*Clocked comparator sizing tool, architecture*, section 9) estimated 8 CPU minutes of noise for a cell's three corners at 0.23 s a cycle. Alone the bench needs about 70 CPU minutes, nine times as much. Runs of 12 cycles of the extracted cell at tt, copies of one run of the bench with parts of the sources taken out, show where it goes. The trnoise breakpoints, after each of which ngspice cuts its step to a tenth, give 4.4 times as many time points and 3.6 times the time of the same run without noise, the noise currents take 1.8 times more, nearly all of it in evaluating the devices, whose load time rose from 6.4 s to 11.1 s against 8 % more Newton iterations, and the overdrive nodes and the root 1.5 times more again. The extracted cell also holds 44 devices where the schematic holds 19. The cell of this note fits a CI run of 17 minutes on 8 cores, but four cells on 2 cores would not fit the plan's 60 minutes at this cost. The plan's own cuts, in its order, are a coarser time step in the benches that only read a decision, where the offset runs took 1128 s in that CI run, and the coarse pass, which here is already a noiseless bisection of 22 cycles.
 
 10. Known weaknesses
 --------------------
 
-* The saturation term does not follow the rise of g\ :sub:`m` with V\ :sub:`DS`. The pair is calibrated at the start of evaluation, where V\ :sub:`DS` is largest, and its g\ :sub:`m` at ff_hot falls by about 11 % between 1.86 V and the 1.05 V at which integration ends, so the pair's share is read a few percent high.
+* The saturation term does not follow the rise of g\ :sub:`m` with V\ :sub:`DS`. The pair is calibrated at the start of evaluation, where V\ :sub:`DS` is largest. The g\ :sub:`m` of a 2 um input device at the evaluation bias of ff_hot falls by about 23 % between a V\ :sub:`DS` of 1.86 V and the 1.05 V at which integration ends, while its gamma stays between 1.65 and 1.77, so the pair's noise power is read up to that much high late in integration.
 * The conduction term of a device in triode with a large V\ :sub:`DS`, such as the tail during evaluation, is fitted at one point only. The tail's noise is common to both sides and reaches the difference only through mismatch.
 * The threshold's body effect is linear in V\ :sub:`SB`, from a step of 0.2 V at the calibration point.
 * The noise bench runs no static check on the netlist it measures. The checks run in the tests on the schematic at tt and in the study of section 4 at every corner.
