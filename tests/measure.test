@@ -122,4 +122,56 @@ test measure-2.4 {a corner whose model section is missing fails to load the kit}
     list [catch {::compsize::kit::load $folder sky130} message] [string match "*section nosection is not in*" $message]
 } -result {1 1}
 
+test measure-2.5 {a run whose log holds an error line fails, as does a failed measure} -body {
+    set results {}
+    foreach {name control} {
+        error   {echo Error: a line that voids the run}
+        measure {tran 1n 2n
+meas tran late find v(a) at=1}
+    } {
+        set deck "* $name\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n$control\n.endc\n.end\n"
+        lappend results [catch {::compsize::ngspice::run $deck [file join $scratch $name] $name} message]
+    }
+    set results
+} -result {1 1}
+
+test measure-2.6 {a model section that the kit's library lacks fails} -body {
+    set kit [::compsize::kit::load [file join $root kits] sky130]
+    dict set kit corners [dict create tt {section nosection mismatch tt_mm vdd 1.8 temp 27}]
+    list [catch {::compsize::ngspice::section_lines $kit tt} message] [string match "*no section nosection" $message]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+
+# A deck that prints VALUE after a transient of LENGTH
+proc printing {value length} {
+    return "* value $value\nv1 a 0 $value\nr1 a 0 1k\nc1 a 0 1p\n.control\ntran 1n $length\nlet level = v(a)\[length(v(a)) - 1\]\nprint level\n.endc\n.end\n"
+}
+
+test measure-3.1 {runs side by side give their logs in the order given, the longer run first or last} -body {
+    set results {}
+    foreach lengths {{20u 1n} {1n 20u}} {
+        set runs {}
+        foreach value {1.5 0.5} length $lengths {
+            lappend runs [list [printing $value $length] [file join $scratch side $value] run]
+        }
+        lappend results [lmap log [::compsize::ngspice::run_all $runs 2] {
+            ::compsize::ngspice::value [::compsize::ngspice::values $log] level side
+        }]
+    }
+    set results
+} -result {{1.5 0.5} {1.5 0.5}}
+
+test measure-3.2 {runs side by side with a failing one fail} -body {
+    set runs [list [list [printing 1.0 1n] [file join $scratch failing good] run] \
+        [list "* broken\nx1 a b nosuchmodel\n.end\n" [file join $scratch failing broken] run]]
+    list [catch {::compsize::ngspice::run_all $runs 2} message] [string match "ngspice on *broken*" $message]
+} -result {1 1}
+
+test measure-3.3 {a count of runs side by side that is no whole number above zero fails} -body {
+    list [catch {::compsize::ngspice::run_all {} 0}] [catch {::compsize::ngspice::run_all {} two}]
+} -result {1 1}
+
 cleanupTests
