@@ -194,13 +194,14 @@ proc ::compsize::benches::sources {context {disturbed 0}} {
     return [join $lines \n]
 }
 
-# Half the input difference per side, one value per cycle
-proc ::compsize::benches::input_wave {context differences} {
+# Half the input difference per side, one value per cycle, each step DELAY
+# after its usual place
+proc ::compsize::benches::input_wave {context differences {delay 0.0}} {
     set timing [dict get $context timing]
     set edge [dict get $timing edge]
     set points [list 0 [number [expr {[lindex $differences 0] / 2.0}]]]
     for {set k 1} {$k < [llength $differences]} {incr k} {
-        set start [change $timing $k]
+        set start [expr {[change $timing $k] + $delay}]
         lappend points \
             [number $start] [number [expr {[lindex $differences $k-1] / 2.0}]] \
             [number [expr {$start + $edge}]] [number [expr {[lindex $differences $k] / 2.0}]]

@@ -554,25 +554,15 @@ proc ::compsize::noise::check_figures {log case temperature reference} {
 # Decision runs
 # ------------------------------------------------------------------------------
 
-# Input of one run, half the difference on each side, one difference per
-# cycle. Each step starts half a clock edge after the quarter period, so
-# that every corner of the clock and the inputs falls midway between two
-# trnoise samples when the sample interval is 50 ps over an odd number. A
-# sample that meets another source's corner can leave ngspice two
-# breakpoints a rounding error apart, and the run then stops with a time
-# step too small.
+# Input of one run, one difference per cycle. Each step starts half a
+# clock edge late, so that every corner of the clock and the inputs falls
+# midway between two trnoise samples when the sample interval is 50 ps over
+# an odd number. A sample that meets another source's corner can leave
+# ngspice two breakpoints a rounding error apart, and the run then stops
+# with a time step too small.
 proc ::compsize::noise::input_wave {context differences} {
-    set timing [dict get $context timing]
-    set period [dict get $timing period]
-    set edge [dict get $timing edge]
-    set points [list 0 [::compsize::benches::number [expr {[lindex $differences 0] / 2.0}]]]
-    for {set k 1} {$k < [llength $differences]} {incr k} {
-        set start [expr {$k * $period + $period / 4.0 + $edge / 2.0}]
-        lappend points \
-            [::compsize::benches::number $start] [::compsize::benches::number [expr {[lindex $differences $k-1] / 2.0}]] \
-            [::compsize::benches::number [expr {$start + $edge}]] [::compsize::benches::number [expr {[lindex $differences $k] / 2.0}]]
-    }
-    return "pwl([join $points])"
+    return [::compsize::benches::input_wave $context $differences \
+        [expr {[dict get $context timing edge] / 2.0}]]
 }
 
 # Deck of one run of cycles, one input difference per cycle, which prints
@@ -855,7 +845,7 @@ proc ::compsize::noise::measure {head text kit settings corner folder {roles {}}
             ::compsize::fail "noise: no device of the cell has the role [join $roles { or }]"
         }
     }
-    set starts [expr {[dict get $calibration starts]}]
+    set starts [dict get $calibration starts]
 
     # Coarse pass
     set context [dict create cell [dict get $settings cell] supply $supply \
