@@ -23,8 +23,11 @@ BENCH_DECKS := $(addprefix $(BENCHES)/,$(addsuffix .sp,$(BENCH_NAMES)))
 NOISE     := $(BENCHES)/noise.tcl
 
 LIBRARY   := $(wildcard lib/compsize/*.tcl)
+PYTHON    ?= $(or $(PYTHON_EXE),python3)
+LAYOUTS   := $(sort $(GDS) $(wildcard $(BUILD)/layout/*.gds))
+EXTRACTED := $(LAYOUTS:.gds=.ext)
 
-.PHONY: all views save simulate report layout test signoff clean
+.PHONY: all views save simulate report layout check-layout test signoff clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -85,6 +88,23 @@ $(GDS): $(SIZES) layout/$(KIT)/strongarm.tcl lib/compsize/sizes.tcl lib/compsize
 	mkdir -p $(dir $@)
 	SIZES=$(SIZES) OUT=$@ magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$(KIT)/strongarm.tcl </dev/null
+
+# ------------------------------------------------------------------------------
+# Layout check
+# ------------------------------------------------------------------------------
+
+# Every built layout, each on the kit that ends its cell name
+check-layout: $(EXTRACTED)
+	@status=0; \
+	for gds in $(LAYOUTS); do \
+	  cell=$$(basename $$gds .gds); \
+	  $(PYTHON) checks/layout_check.py --kit $${cell##*_} --cell $$cell $$gds $${gds%.gds}.ext || status=1; \
+	done; \
+	exit $$status
+
+$(BUILD)/layout/%.ext: $(BUILD)/layout/%.gds checks/extract.tcl
+	GDS=$< CELL=$* EXT=$@ magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc checks/extract.tcl </dev/null
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
