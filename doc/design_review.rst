@@ -42,8 +42,8 @@ The ten faults of the first review are listed in the table below. A cover that n
      - A systematic offset after extraction voids the decision-time row.
      - high
      - One femtofarad more on one integration node moves the trip point by 8 mV to 16 mV, so a 1 mV test input decides wrongly and decision_time has no figure.
-     - The layout is mirror-symmetric with the clock buffer on the axis, and the offset bench reports the trip point of the nominal extracted cell. The project row systematic_offset holds it to 0.3 mV at every corner.
-     - The systematic_offset row in ``signoff run`` (step 1), met at 0.097 mV at every corner. The balance check of the layout and its planted case belong to step 3.
+     - The layout is mirror-symmetric with the clock buffer on the axis, and the offset bench reports the trip point of the nominal extracted cell. The project row systematic_offset holds it to 0.3 mV at every corner. The layout check holds the capacitances of the two integration nodes within 0.3 % and of the two latch outputs within 1 %, wiring and junctions counted, and the clock's coupling to the two nodes of each pair within 1 %.
+     - The systematic_offset row in ``signoff run`` (step 1). The balance lines of ``make check-layout``, which CI runs, and in ``tests/layout.test`` the planted cases ``layout-2.7`` to ``layout-2.10`` (extra diffusion, and wire just past and just inside the bound on either node) and ``layout-3.1`` to ``layout-3.9`` (latch outputs and clock couplings just past the bound in both orders and just inside it), with ``layout-5.1``, a hand sum of one node.
    * - 4
      - CI could not end within 60 minutes.
      - high
@@ -61,7 +61,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - medium
      - A hunk that replaces a tail width of 3.20 um no longer applies once the search writes 3.36 um, and the fault's build crashes.
      - The fault patches the sizing procedure with context lines that hold no values, and its build regenerates every view.
-     - Step 3 (the half_tail fault). It stands open in ``signoff/pending``.
+     - ``faults-2.1`` to ``faults-2.4`` in ``tests/faults.test`` apply every planted patch, ``tests/faults/half_tail.patch`` among them, to a fresh copy of the tracked files with no fuzz, and ``faults-3.1`` shows that the patched size step writes half the tail. The half_tail entry of ``signoff run`` regenerates sizes, views and layout from the patch.
    * - 7
      - Model correction made the sizes impossible to rebuild.
      - high
@@ -85,7 +85,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - high
      - Halving the tail of the first cell added only 24 ps to 90 ps at ss_cold, less than the margin to the limit.
      - The sizing step predicts the ss_cold decision time with the tail halved and prints it.
-     - Step 3 (the half_tail fault) and step 4 (the prediction in the sizing report).
+     - The size step's line for the tail halved, and the half_tail entry of ``signoff run``. The fault fails decision_time, but so does the cell with the full tail, so the catch proves nothing until decision_time is met with the full tail. The figures are in the note on the layout check. The prediction in the sizing report belongs to step 4.
 
 3. Cases from the second review of the plan
 -------------------------------------------
@@ -120,3 +120,25 @@ The second review of the plan found three cases in its benches and energy count.
      - The CLK pin drives only inverter gates, so the charge that enters on the rising edge returns on the falling edge and the net integral of the source current is zero. A real clock driver pays that charge from its supply every cycle.
      - The energy bench integrates only the current that the CLK source delivers into the pin, multiplies it by the clock's high level and adds it to the energy drawn from VDD.
      - ``benches-5.5`` compares the charge drawn through the CLK pin with the gate charge of the first clock inverter by hand, 6.2 fC per cycle, within 30 %.
+
+4. Cases from the review of the direct clock and the wiring budget
+------------------------------------------------------------------
+
+The review of the direct clock and the wiring budget continues the numbering. The case that concerns the layout check is listed below, and the others are entered with the redesign of the clock and the wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - No.
+     - Fault
+     - Severity
+     - Failing case
+     - Fix carried by the project
+     - Covered by
+   * - 15
+     - A 1 % balance bound allowed about three times the 0.3 mV systematic offset budget.
+     - high
+     - An imbalance e between the integration nodes gives an offset of e over g_m/I_D, so 1 % gives 1.0 mV at 10 per volt. One more drain strip on one node adds about 2 % and is invisible to a comparison of wiring alone.
+     - The layout check holds the integration nodes to 0.3 %, counting the junction area and perimeter of every device terminal on the node with the extracted wiring, and the latch outputs to 1 %.
+     - ``layout-2.7`` (0.2 um of extra diffusion on integration_p), ``layout-2.8`` and ``layout-2.9`` (wire just past 0.3 % on either node), ``layout-2.10`` (wire just inside) and ``layout-5.1`` (the integration_p figure against a hand sum) in ``tests/layout.test``, and the balance lines of ``make check-layout`` in CI.

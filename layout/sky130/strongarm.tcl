@@ -10,6 +10,7 @@ namespace eval ::strongarm {
     variable device  [dict create]
     variable placed  [dict create]
     variable contact [dict create]
+    variable segment
     variable column
     variable height
     if {[info exists ::env(SIZES)] && $::env(SIZES) ne ""} {
@@ -47,6 +48,7 @@ namespace eval ::strongarm {
         m2_half          0.07
         m3_half          0.15
         m4_half          0.15
+        screen_margin    0.20
         track_pitch      0.45
         run_pitch        0.50
         crossing_reach   0.55
@@ -571,13 +573,15 @@ proc ::strongarm::make_devices {size} {
     variable cell
     variable device
 
-    # One input row holds both halves of a quad row. The dummy at each end
-    # is a finger of the same size on its own diffusion, with every terminal
-    # on VSS, which LVS drops as a shorted device.
-    role_device input_row      input             n $size
-    dict set device input_dummy [draw_device ${cell}_input_dummy n \
-        [expr {[dict get $size input w] / [dict get $size input nf]}] \
-        [dict get $size input l] 1]
+    # Each input row is drawn as two half rows of nf/2 fingers, one per
+    # input. The dummy at each end is a finger of the same size on its own
+    # diffusion, with every terminal on VSS, which LVS drops as a shorted
+    # device.
+    set fingers [expr {int([dict get $size input nf])}]
+    set width [expr {[dict get $size input w] / $fingers}]
+    set length [dict get $size input l]
+    dict set device input_half [draw_device ${cell}_input_half n $width $length [expr {$fingers / 2}]]
+    dict set device input_dummy [draw_device ${cell}_input_dummy n $width $length 1]
     role_device tail           tail              n $size
     role_device latch_n        latch_n           n $size
     role_device latch_p        latch_p           p $size
@@ -602,33 +606,45 @@ proc ::strongarm::make_devices {size} {
 proc ::strongarm::plan_columns {} {
     variable rule
     variable device
+    variable segment
     variable column
 
-    # Input pair
-    set strips [dict get $device input_row strips]
-    set fingers [expr {[llength $strips] - 1}]
-    set half_fingers [expr {$fingers / 2}]
+    # Input segments: the half rows, each centred so that its inner end
+    # strip lies on the axis. These lines place them, and the routing of
+    # the input pair follows their strips.
+    set strips [dict get $device input_half strips]
+    set axis [expr {-[lindex $strips 0]}]
+    set segment(lower_left)  [expr {-$axis}]
+    set segment(lower_right) $axis
+    set segment(upper_left)  [expr {-$axis}]
+    set segment(upper_right) $axis
+
+    # Outer strip of the rows and innermost drain of the upper row, taken
+    # from both sides to keep the floorplan a mirror image
+    set outer 0.0
     set drains {}
-    for {set index [expr {$half_fingers + 1}]} {$index <= $fingers} {incr index} {
-        if {abs($index - $half_fingers) % 2 == 1} {
-            lappend drains [lindex $strips $index]
+    foreach key [lsort [array names segment]] {
+        set xs [lsort -real [lmap strip $strips {expr {abs($segment($key) + $strip)}}]]
+        set outer [expr {max($outer, [lindex $xs end])}]
+        if {[string match upper_* $key]} {
+            lappend drains [lindex $xs 1]
         }
     }
-    set column(drain_inner) [lindex $drains 0]
-    set column(drain_outer) [lindex $drains end]
+    set drain_inner [tcl::mathfunc::min {*}$drains]
+    set row_reach [expr {$outer + [reach input_half] - [lindex $strips end]}]
 
     # The lower row's gate contacts stand beyond its outer strips, clear of
     # the dummies' gates, and the input lanes beyond those contacts.
-    set column(row_contact) [expr {[lindex $strips end] + 2 * $rule(li_half) + $rule(li_space)}]
+    set row_contact [expr {$outer + 2 * $rule(li_half) + $rule(li_space)}]
     set gate [lindex [dict get $device input_dummy gates] 0]
     set gate_half [expr {([lindex $gate 1] - [lindex $gate 0]) / 2.0}]
-    set column(dummy) [expr {max([reach input_row] + $rule(diffusion_gap) + [reach input_dummy], \
-        $column(row_contact) + 0.135 + $rule(poly_space) + $gate_half)}]
-    set column(lane) [expr {max($column(dummy), $column(row_contact) + 0.165 + 0.3 + $rule(m3_half))}]
+    set column(dummy) [expr {max($row_reach + $rule(diffusion_gap) + [reach input_dummy], \
+        $row_contact + 0.135 + $rule(poly_space) + $gate_half)}]
+    set column(lane) [expr {max($column(dummy), $row_contact + 0.165 + 0.3 + $rule(m3_half))}]
 
     # Latch NMOS, aligned where the axis leaves room
     set inner [lindex [dict get $device latch_n strips] 0]
-    set column(latch) [expr {max($column(drain_inner) - $inner, \
+    set column(latch) [expr {max($drain_inner - $inner, \
         $rule(diffusion_gap) / 2.0 + max([reach latch_n], [reach latch_p]))}]
 
     # Integration reset switch beside the latch PMOS, output inverters
@@ -660,6 +676,7 @@ proc ::strongarm::plan_columns {} {
 # Rows from the bottom up, with each device placed as its row is set
 proc ::strongarm::plan_rows {} {
     variable rule
+    variable segment
     variable column
     variable height
 
@@ -680,31 +697,36 @@ proc ::strongarm::plan_rows {} {
     set height(bus) [expr {$height(tail_contact) + $rule(contact_reach) - $rule(contact_offset) + \
         $rule(li_space) + $rule(li_half)}]
     set bottom [expr {$height(bus) + $rule(li_half) + $rule(bar_start) + $rule(bar_width)}]
-    place lower input_row 0.0 $bottom
+    foreach key {lower_left lower_right} {
+        place $key input_half $segment($key) $bottom
+    }
     place lower_dummy_left input_dummy -$column(dummy) $bottom
     place lower_dummy_right input_dummy $column(dummy) $bottom
 
     # Integration tracks over the rows' facing ends, which stand just far
     # enough apart for the poly ends of their fingers
-    set height(track_low) [expr {[get lower top] + 0.01}]
+    set height(track_low) [expr {[get lower_left top] + 0.01}]
     set height(track_high) [expr {$height(track_low) + $rule(track_pitch)}]
     set bottom [expr {max($height(track_high) + 0.01, \
-        [get lower top] + 2 * $rule(bar_start) + $rule(poly_space))}]
-    place upper input_row 0.0 $bottom
+        [get lower_left top] + 2 * $rule(bar_start) + $rule(poly_space))}]
+    foreach key {upper_left upper_right} {
+        place $key input_half $segment($key) $bottom
+    }
     place upper_dummy_left input_dummy -$column(dummy) $bottom
     place upper_dummy_right input_dummy $column(dummy) $bottom
 
     # Latch NMOS over the source bar, and output NMOS level with it at the
     # top. The bar lies just over the upper row's gate bar unless it would
-    # meet that row's gate contacts.
-    set bar [source_bar]
-    set top [get upper top]
-    set contact_x [expr {-[upper_contact_x]}]
+    # meet that row's gate contacts on either side.
+    set top [get upper_left top]
     set clear [expr {2 * $rule(li_half) + $rule(li_space) - 0.001}]
-    if {$contact_x > [lindex $bar 1] + $clear || $contact_x < [lindex $bar 0] - $clear} {
-        set height(source_bar) [expr {$top + $rule(bar_start) + $rule(bar_width) + 0.02}]
-    } else {
-        set height(source_bar) [expr {$top + $rule(contact_reach) + $rule(li_space)}]
+    set height(source_bar) [expr {$top + $rule(bar_start) + $rule(bar_width) + 0.02}]
+    foreach key {upper_left upper_right} sign {-1 1} {
+        lassign [source_bar $sign] x1 x2
+        set x [upper_contact_x $key]
+        if {$x <= $x2 + $clear && $x >= $x1 - $clear} {
+            set height(source_bar) [expr {$top + $rule(contact_reach) + $rule(li_space)}]
+        }
     }
     set bottom [expr {$height(source_bar) + 2 * $rule(li_half) + $rule(li_space) + \
         [overhang latch_n]}]
@@ -757,33 +779,28 @@ proc ::strongarm::plan_rows {} {
     set height(top) [expr {$height(pring_top) + $rule(tap_metal)}]
 }
 
-# Span on the INN side of the bar that joins the upper row's drains to the
-# latch NMOS sources
-proc ::strongarm::source_bar {} {
+# Span of the bar on one side of the axis that joins the upper segment's
+# drains to the latch NMOS sources
+proc ::strongarm::source_bar {sign} {
     variable device
     variable column
-    set row [dict get $device input_row strips]
-    set half_fingers [expr {([llength $row] - 1) / 2}]
+    set key [expr {$sign < 0 ? "upper_left" : "upper_right"}]
     set xs {}
-    for {set index [expr {$half_fingers + 1}]} {$index < [llength $row]} {incr index} {
-        if {abs($index - $half_fingers) % 2 == 1} {
-            lappend xs [lindex $row $index]
-        }
+    foreach index [lsearch -all -glob [segment_nets $key] integration_*] {
+        lappend xs [strip $key $index]
     }
     set strips [dict get $device latch_n strips]
     for {set index 0} {$index < [llength $strips]} {incr index 2} {
-        lappend xs [expr {$column(latch) + [lindex $strips $index]}]
+        lappend xs [expr {$sign * ($column(latch) + [lindex $strips $index])}]
     }
     set xs [lsort -real $xs]
     return [list [lindex $xs 0] [lindex $xs end]]
 }
 
-# Gate contact of the upper row's INP half: over its outermost tail strip
-proc ::strongarm::upper_contact_x {} {
-    variable device
-    set row [dict get $device input_row strips]
-    set half_fingers [expr {([llength $row] - 1) / 2}]
-    return [lindex $row [expr {$half_fingers % 2}]]
+# Gate contact of an upper segment: over its outermost tail strip
+proc ::strongarm::upper_contact_x {key} {
+    set tails [lsearch -all -exact [segment_nets $key] tail]
+    return [strip $key [lindex [outward $key $tails] end]]
 }
 
 # ------------------------------------------------------------------------------
@@ -793,8 +810,8 @@ proc ::strongarm::upper_contact_x {} {
 # The p-tap ring round the cell is closed round the NMOS core by a p-tap
 # strip, and the n-tap ring closes round the PMOS core. The strips between
 # the cores carry no metal1, because the latch outputs run over them in
-# metal1, and the n-tap ring's top carries none, to keep it off the clock
-# line under it.
+# metal1, and the n-tap ring's top carries none outside the clock buffer's
+# screen, to keep it off the clock line under it.
 proc ::strongarm::draw_rings {} {
     variable rule
     variable column
@@ -839,8 +856,10 @@ proc ::strongarm::draw_rings {} {
 # Tail and input pair
 # ------------------------------------------------------------------------------
 
-# The tail's drain strips rise to a bus under the lower input row, and its
-# gate contact on the axis takes clock_internal from metal4.
+# The tail's drain strips rise to a bus under the lower input row. Its gate
+# takes clock_internal from metal4 at two contacts, one pitch beyond its
+# outer strips on either side, rather than one on the axis, where the
+# contact's metal would face the crossing of the integration nodes.
 proc ::strongarm::draw_tail {} {
     variable rule
     variable height
@@ -849,84 +868,90 @@ proc ::strongarm::draw_tail {} {
     extend_net tail $nets VSS $height(pring_bottom)
     extend_net tail $nets tail [expr {$height(bus) + $rule(li_half)}]
     set busy [lsearch -all -exact $nets tail]
-    set x [contact_x tail $busy 0.0]
+    set x [contact_x tail $busy [expr {2 * [strip tail end]}]]
+    bar tail 1 -$x $busy
     dict set contact tail [bar tail 1 $x $busy]
 }
 
 # Cross-quad: the lower row has INN on the left and INP on the right, the
-# upper row the other way round. Strips at an even distance from the centre
-# strip carry the tail, odd ones the drain of their half.
-proc ::strongarm::quad_nets {key} {
-    set count [strip_count $key]
-    set half_fingers [expr {($count - 1) / 2}]
-    if {$key eq "lower"} {
-        lassign {integration_n integration_p} left right
-    } else {
-        lassign {integration_p integration_n} left right
+# upper row the other way round. A segment's strips count from its inner
+# end: even positions carry the tail, odd ones the segment's drain.
+proc ::strongarm::segment_nets {key} {
+    set drains {
+        lower_left   integration_n
+        lower_right  integration_p
+        upper_left   integration_p
+        upper_right  integration_n
     }
-    set nets {}
-    for {set index 0} {$index < $count} {incr index} {
-        if {abs($index - $half_fingers) % 2 == 0} {
-            lappend nets tail
-        } else {
-            lappend nets [expr {$index < $half_fingers ? $left : $right}]
-        }
-    }
-    return $nets
+    return [nets_outward $key tail [dict get $drains $key]]
+}
+
+# Strip indices in order of distance from the axis
+proc ::strongarm::outward {key indices} {
+    set pairs [lmap index $indices {list $index [expr {abs([strip $key $index])}]}]
+    return [lmap pair [lsort -real -index 1 $pairs] {lindex $pair 0}]
 }
 
 proc ::strongarm::draw_input_pair {} {
     variable rule
-    variable column
     variable height
     variable contact
-    set lower [quad_nets lower]
-    set upper [quad_nets upper]
-    set count [llength $lower]
-    set half_fingers [expr {($count - 1) / 2}]
     set low $height(track_low)
     set high $height(track_high)
     set middle [expr {($low + $high) / 2.0}]
+    foreach key {lower_left lower_right upper_left upper_right} {
+        set nets($key) [segment_nets $key]
+    }
 
     # Tail strips run down to the bus and up through the gap to the upper row.
-    foreach index [lsearch -all -exact $lower tail] {
-        extend lower $index [expr {$height(bus) - $rule(li_half)}]
-        extend lower $index [get upper bottom]
+    foreach key {lower_left lower_right} {
+        foreach index [lsearch -all -exact $nets($key) tail] {
+            extend $key $index [expr {$height(bus) - $rule(li_half)}]
+            extend $key $index [get upper_left bottom]
+        }
     }
     set xs {}
-    foreach key {tail lower} nets [list [nets_outward tail VSS tail] $lower] {
-        foreach index [lsearch -all -exact $nets tail] {
+    set nets(tail) [nets_outward tail VSS tail]
+    foreach key {tail lower_left lower_right} {
+        foreach index [lsearch -all -exact $nets($key) tail] {
             lappend xs [strip $key $index]
         }
     }
     set xs [lsort -real $xs]
     li_wire [lindex $xs 0] $height(bus) [lindex $xs end] $height(bus)
 
-    # Lower row drains up to the low track. Upper row drains rise to the
-    # source bar, and the innermost of each half also drops to the high track.
-    foreach index [lsearch -all -glob $lower integration_*] {
-        extend lower $index [expr {$low + $rule(li_half)}]
-        mcon [strip lower $index] $low
+    # Lower row drains rise to the low track. Upper row drains rise to the
+    # source bar, and the innermost of each segment also drops to the high
+    # track.
+    foreach key {lower_left lower_right} {
+        foreach index [lsearch -all -glob $nets($key) integration_*] {
+            extend $key $index [expr {$low + $rule(li_half)}]
+            mcon [strip $key $index] $low
+        }
     }
-    foreach index [lsearch -all -glob $upper integration_*] {
-        extend upper $index [expr {$height(source_bar) + 2 * $rule(li_half)}]
-    }
-    set inner $column(drain_inner)
-    foreach x [list -$inner $inner] {
-        set index [lsearch -real [get upper strips] $x]
-        extend upper $index [expr {$high - $rule(li_half)}]
-        mcon $x $high
+    foreach key {upper_left upper_right} {
+        set drains [outward $key [lsearch -all -glob $nets($key) integration_*]]
+        foreach index $drains {
+            extend $key $index [expr {$height(source_bar) + 2 * $rule(li_half)}]
+        }
+        extend $key [lindex $drains 0] [expr {$high - $rule(li_half)}]
+        mcon [strip $key [lindex $drains 0]] $high
     }
 
     # Tracks. integration_n runs in metal1 from the lower left drains to the
     # innermost upper right drain, stepping up on the axis; integration_p
-    # makes the mirror-image run and crosses over it in metal2.
-    set outer $column(drain_outer)
+    # makes the mirror-image run and crosses over it in metal2. Each
+    # segment's piece runs from the crossing to its outermost drain in the
+    # lower row and its innermost drain in the upper row, and the pieces of
+    # integration_p start at a via, whose metal1 is taller than a contact's.
     set reach $rule(crossing_reach)
     set half $rule(m1_half)
     wire m1 $half -$reach $low 0.0 $low 0.0 $high $reach $high
-    foreach {x1 x2 y pad} [list $reach $outer $low 0.16 -$reach -$inner $high 0.16 \
-            -$reach -$outer $low 0.145 $reach $inner $high 0.145] {
+    foreach key {lower_right upper_left lower_left upper_right} sign {1 -1 -1 1} \
+            y [list $low $high $low $high] pad {0.16 0.16 0.145 0.145} {
+        set drains [outward $key [lsearch -all -glob $nets($key) integration_*]]
+        set x1 [expr {$sign * $reach}]
+        set x2 [strip $key [lindex $drains [expr {[string match lower_* $key] ? "end" : 0}]]]
         if {abs($x2 - $x1) < 0.5} {
             rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - $pad}] \
                 [expr {max($x1, $x2) + 0.13}] [expr {$y + $pad}]
@@ -938,22 +963,33 @@ proc ::strongarm::draw_input_pair {} {
     via1 -$reach $high
     wire m2 0.14 $reach $low $reach $middle -$reach $middle -$reach $high
 
-    # Gate bars: the lower row's on its lower side, contacted beyond its
-    # outer strips, the upper row's on its upper side, over its outermost
-    # tail strips.
-    set contact_x [upper_contact_x]
-    foreach key {lower upper} side {-1 1} {
-        if {$key eq "lower"} {
-            set busy [lsearch -all -exact $lower tail]
-            set xs [list -$column(row_contact) $column(row_contact)]
-        } else {
-            set busy [lsearch -all -glob $upper integration_*]
-            set xs [list $contact_x [expr {-$contact_x}]]
-        }
-        foreach half_name {left right} first [list 0 $half_fingers] \
-                last [list [expr {$half_fingers - 1}] [expr {$count - 2}]] x $xs {
-            dict set contact ${key}_$half_name [bar $key $side $x $busy $first $last]
-        }
+    # Screen over the crossing. The clock branches would couple to the
+    # metal2 step of integration_p more than to the metal1 of
+    # integration_n, even from beside the rows, so a VSS plate of metal4
+    # covers the crossing. It hangs from a spine on the axis, which comes up
+    # from the tail's middle strip, on VSS, below the input runs. A larger
+    # plate would add more to integration_p than the balance stub makes up
+    # for.
+    set margin $rule(screen_margin)
+    rect m4 [expr {-$reach - $margin}] [expr {$low - $margin}] \
+        [expr {$reach + $margin}] [expr {$high + $margin}]
+    set y [expr {($height(pring_bottom) + $height(inp)) / 2.0}]
+    set index [lsearch -exact $nets(tail) VSS]
+    stack [strip tail $index] $y m4
+    wire m4 $rule(m4_half) [strip tail $index] $y [strip tail $index] $low
+
+    # Gate bars: the lower row's on its lower side, contacted beyond each
+    # segment's outer strip, the upper row's on its upper side, over each
+    # segment's outermost tail strip.
+    set gap [expr {2 * $rule(li_half) + $rule(li_space)}]
+    foreach key {lower_left lower_right} sign {-1 1} {
+        set busy [lsearch -all -exact $nets($key) tail]
+        set outer [strip $key [lindex [outward $key [list 0 end]] end]]
+        dict set contact $key [bar $key -1 [expr {$outer + $sign * $gap}] $busy]
+    }
+    foreach key {upper_left upper_right} {
+        set busy [lsearch -all -glob $nets($key) integration_*]
+        dict set contact $key [bar $key 1 [upper_contact_x $key] $busy]
     }
 
     draw_dummies
@@ -1075,10 +1111,7 @@ proc ::strongarm::draw_latch {} {
         foreach index $sources {
             extend $key $index $height(source_bar)
         }
-        lassign [source_bar] x1 x2
-        if {$sign < 0} {
-            lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
-        }
+        lassign [source_bar $sign] x1 x2
         rect locali [expr {$x1 - $rule(li_half)}] $height(source_bar) \
             [expr {$x2 + $rule(li_half)}] [expr {$height(source_bar) + 2 * $rule(li_half)}]
         set outer_source [expr {$sign < 0 ? [lindex $sources 0] : [lindex $sources end]}]
@@ -1262,10 +1295,12 @@ proc ::strongarm::join_strips {key indices} {
 # The first inverter's PMOS and NMOS face each other across the n-well edge
 # and share one poly gate. clock_bar stays in local interconnect from their
 # drains to the second inverter's gate contacts beyond them, and the second
-# inverter's drains take clock_internal to a metal3 line on the axis, which
-# turns to metal4 over the input pair on its way to the tail gate.
+# inverter's drains take clock_internal down a metal3 line on the axis to
+# the clock line over the reset switches. Two metal4 branches carry it on
+# from the clock line's ends to the tail gate.
 proc ::strongarm::draw_clock {} {
     variable rule
+    variable column
     variable height
     variable contact
 
@@ -1328,16 +1363,34 @@ proc ::strongarm::draw_clock {} {
     set height(clock_pin) [expr {$height(top) - $rule(m2_half)}]
     dict set contact clock_pin $lane
 
-    # clock_internal on the axis from the second inverter to the reset
-    # switches and the tail gate
+    # clock_internal on the axis from the second inverter down to the clock
+    # line, and from the line's ends to the tail gate's two contacts in
+    # mirror-image branches of metal4. The branches come down over the
+    # n-tap ring's sides, away from the axis, where the integration nodes
+    # and the latch outputs cross, and from integration_n's reset stub.
     set y $height(clock_line)
     via2 0.0 $y
+    wire m3 $rule(m3_half) 0.0 $y 0.0 [get clock_second_n y]
     lassign [dict get $contact tail] x low
-    stack $x $low m4
-    set step [expr {[get latch_n_p bottom] + 0.2}]
-    wire m3 $rule(m3_half) 0.0 $step 0.0 [get clock_second_n y]
-    via3 0.0 $step
-    wire m4 $rule(m4_half) $x $low 0.0 $low 0.0 $step
+    foreach side {p n} sign {-1 1} {
+        set start [lindex [dict get $contact reset_int_$side] 0]
+        set branch [expr {$sign * $column(nring)}]
+        via2 $start $y
+        via3 $start $y 1
+        stack [expr {$sign * $x}] $low m4
+        wire m4 $rule(m4_half) $start $y $branch $y $branch $low [expr {$sign * $x}] $low
+    }
+
+    # Metal1 on the n-tap ring's top under the buffer, tied to the ring,
+    # screens the latch outputs' crossing from the buffer's contacts above
+    # it. Without it the contacts' metal1 faces latch_n's run down the axis,
+    # and latch_n's run hides latch_p's.
+    set reach [expr {max([reach clock_second_p], [reach clock_second_n])}]
+    set y $height(nring_top)
+    rect m1 -$reach [expr {$y - $rule(tap_metal)}] $reach [expr {$y + $rule(tap_metal)}]
+    foreach x [list [expr {-$reach + 0.2}] [expr {$reach - 0.2}]] {
+        centered mcon $x $y 0.085 0.085
+    }
 }
 
 # ------------------------------------------------------------------------------

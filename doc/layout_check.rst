@@ -1,0 +1,214 @@
+..
+   ==============================================================================
+   layout_check.rst  the project's layout check and its planted cases
+   ==============================================================================
+
+Layout check of strongarm_sky130
+================================
+
+1. Purpose
+----------
+
+``signoff`` judges DRC, LVS and the figures of the extracted cell, but not whether the input pair shares a common centroid, whether the guard rings are closed and tied, or whether the two halves of the cell load their nodes alike. The project's layout check confirms these features. It reads the built GDS and Magic's flat extraction of it, and never the generator's intent. ``make check-layout`` extracts and checks every layout in ``build/layout/``, and CI runs it after ``make layout``.
+
+2. Design
+---------
+
+``checks/extract.tcl`` reads the GDS in Magic, flattens the top cell and writes one extraction file with every device, node and coupling capacitor at its position in the top cell. ``checks/layout_check.py`` reads that file and the GDS with KLayout's Python module. Each device of the extraction is paired with the gate polygon of the GDS that holds its position, and the drawn gate area must agree with the extracted W times L within 10 %. The margin is wide because Magic takes a finger's width as the mean of its two diffusion edges, and it is there to catch a wrong unit or a mismatched file, not a size.
+
+Each device is then given its role from the extraction's connectivity alone. The input devices are the NMOS on INP and INN, and the net that they all share is the tail node. The tail device joins the tail node to VSS, and its gate net is the clock net of the check. The integration nodes are the other terminals of the INP and the INN devices, and the latch outputs are the drains of the latch NMOS over them. The table gives every role and how it is recognised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Recognised by
+   * - input
+     - NMOS with its gate on INP or INN
+   * - tail
+     - NMOS between the tail node and VSS
+   * - latch_n
+     - NMOS between an integration node and a latch output, gated by the other latch output
+   * - latch_p
+     - PMOS between VDD and a latch output, gated by the other latch output
+   * - reset_integration, reset_latch
+     - PMOS between VDD and an integration node or a latch output, gated by the clock net
+   * - output_n, output_p
+     - NMOS or PMOS between its supply and OUTP or OUTN, gated by a latch output
+   * - clock_buffer
+     - inverter stages from CLK to the clock net, where the clock net is not CLK itself
+   * - dummy
+     - every terminal and the gate on one supply
+
+A missing or unreadable file, a line of the extraction that is not parsed, a device that lies on no gate of the layout and a device that no role fits each end the check with an error line and a failing exit status.
+
+3. Checks and limits
+--------------------
+
+Every check prints what it measured on one line that starts with ``pass`` or ``FAIL``. The last line is ``LAYOUT CHECK PASS`` or ``LAYOUT CHECK FAIL``, and only the first gives a zero exit status. The table gives each check and its pass condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Pass condition
+   * - common centroid
+     - The gate-area centroids of the INP and the INN devices coincide within 0.05 um in x and in y.
+   * - segments
+     - Each device has at least two segments, and along x, and along y where the pair spans more than one row, neither device's segments lie wholly beyond the other's.
+   * - p-tap ring
+     - A hole of one merged p-tap polygon holds every gate of the tail, the input pair and the latch NMOS, and the tap is wired to VSS.
+   * - n-tap ring
+     - A hole of one merged n-tap polygon in the n-well holds every gate of the latch PMOS and the reset switches, and the tap is wired to VDD.
+   * - balance integration
+     - The capacitances of the two integration nodes differ by at most 0.3 % of their mean.
+   * - balance latch
+     - The capacitances of the two latch outputs differ by at most 1 % of their mean.
+   * - clock coupling integration, clock coupling latch
+     - The coupling capacitances of the clock net to the two nodes of the pair differ by at most 1 % of their mean.
+
+A segment is a run of adjacent fingers of one device within a row. A run is cut where it crosses the pair's axis, so that the two middle halves of an ABBA row count as two segments. A ring's net is traced by KLayout from the tap through the contacts and metals to a label of the top cell.
+
+The capacitance of a node is the extracted wiring, its capacitance to substrate and every coupling capacitor that names it, plus the junctions of the device terminals on it. Each terminal adds its area and perimeter from the extraction times the coefficients of the table below. The coefficients are the zero-bias junction capacitances of the kit's models at tt and 27 °C. Zero bias gives the largest junction, so that a difference of diffusion weighs at least as much as it does in operation. The gate capacitance of the devices on a node is not counted, because W and L are held to the schematic by LVS and the layout adds only wiring and junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Per area (fF/um²)
+     - Per perimeter (fF/um)
+   * - sky130_fd_pr__nfet_01v8
+     - 1.347
+     - 0.0367
+   * - sky130_fd_pr__pfet_01v8
+     - 0.738
+     - 0.0991
+
+The cell of this release still has a two-inverter clock buffer from the CLK pin. Its output drives the tail and the four reset switches, so it is the clock net that the coupling check bounds. The couplings of CLK itself and of the buffer's middle net to the pairs are not bounded. After the redesign in which CLK drives the tail and the reset switches directly, the clock net is CLK.
+
+4. Planted cases
+----------------
+
+``tests/layout.test`` draws the clean cell from the committed sizes, extracts it and checks it. Each planted case is built from the clean layout or its extraction by a script in ``tests/cases/layout/``, which prints that it builds a deliberate test case. A planted layout is extracted again before it is checked. The table lists the cases and the line that each must fail or pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Script
+     - Case
+     - Expected
+   * - layout-2.1
+     - ``ring_gap.py``
+     - a 0.5 um gap through the p-tap ring, its contacts and its wiring beside the NMOS core
+     - p-tap ring fails
+   * - layout-2.2, layout-2.3
+     - ``side_by_side.py``
+     - one input row without diffusion, so that the other row holds INN beside INP, or INP beside INN
+     - common centroid and segments fail
+   * - layout-2.4, layout-2.5
+     - ``centroid.py``
+     - the upper INP or INN segment moved down by 0.2 um, its fingers drawn on to the gate bar, so that the centroids lie 0.1 um apart
+     - common centroid fails
+   * - layout-2.6
+     - ``centroid.py``
+     - the upper INP segment moved down by 0.08 um, centroids 0.04 um apart
+     - common centroid passes
+   * - layout-2.7
+     - ``extra_strip.py``
+     - 0.2 um of diffusion added beyond the outer source strip of the latch NMOS on integration_p
+     - balance integration fails
+   * - layout-2.8, layout-2.9
+     - ``wire.py``
+     - a stub of metal on integration_p or on integration_n, its length found by bisection on the extracted difference to land at 0.31 % within 0.008 %
+     - balance integration fails
+   * - layout-2.10
+     - ``wire.py``
+     - the same stub on integration_p landing at 0.29 %
+     - balance integration passes
+   * - layout-3.1 to layout-3.9
+     - ``edit_extraction.py``
+     - the latch_p node's capacitance, or the clock's coupling to one node of a pair, edited to 1.02 % over or under its partner, or 0.98 % apart
+     - the named line fails at 1.02 % in both orders and passes at 0.98 %
+   * - layout-4.1 to layout-4.4
+     - none
+     - a missing layout, a missing extraction, the kit nokit, a cell that the layout does not hold
+     - error
+   * - layout-4.5 to layout-4.8
+     - ``edit_extraction.py``
+     - a device line cut off half way, a line of no known kind, a latch PMOS gated from a net that nothing else has, a device moved 5 um away from its gate
+     - error
+   * - layout-4.9
+     - none
+     - the extraction script given a missing layout
+     - no extraction and a failing exit status
+
+The centroid, wire and edit cases each sit just past or just inside their bound, and the wire and edit cases are built in both orders, so that a check that took the larger of the two nodes the wrong way round would fail one of them.
+
+5. Figures against a hand sum and the models
+--------------------------------------------
+
+``layout-5.1`` sums the capacitance of integration_p by hand from the extraction's own lines, in Tcl and apart from the check's Python, and requires the check's figure within 0.2 %. ``layout-5.2`` runs ngspice on the kit's models and takes the zero-bias junction capacitance per area and per perimeter from the drain capacitance of devices with a 10 um² drain and with 100 um more perimeter. The models take the perimeter with the gate edge in it, so the reference device has a perimeter equal to its width. The check's coefficients must agree within 2 %.
+
+6. Layout of this release
+-------------------------
+
+The layout generator draws each input row as two half rows, one per input, placed by one line each, with their inner strips meeting on the axis. The drawn geometry is the same as that of the single-row generator before it, which a per-layer XOR of the two flattened layouts confirmed. The clock net leaves the buffer down the axis to the clock line over the reset switches, and two mirror-image branches of metal4 carry it from the line's ends down over the sides of the n-tap ring to two gate contacts of the tail, one on each side. A VSS plate of metal4 covers the crossing of the integration nodes between the input rows, and metal1 tied to the n-tap ring's top screens the crossing of the latch outputs from the buffer above it. Without these, the clock coupled 13.7 % more to integration_p than to integration_n and 2.4 % more to latch_n than to latch_p, because integration_p crosses in metal2 over the metal1 of integration_n and the old route ran over both crossings.
+
+The table gives the check's figures on the clean cell, from ``make check-layout`` at the commit that carries this note. The cell measures 9.13 um by 21.28 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Figure
+     - Limit
+   * - common centroid
+     - 0.0000 um in x and in y
+     - 0.05 um
+   * - segments
+     - 2 per input, alternating in x and y
+     - at least 2
+   * - p-tap ring
+     - closed round 22 gates, on VSS
+     -
+   * - n-tap ring
+     - closed round 8 gates, on VDD
+     -
+   * - balance integration
+     - 8626.95 aF against 8606.24 aF, 0.240 %
+     - 0.3 %
+   * - balance latch
+     - 4090.52 aF against 4093.89 aF, 0.082 %
+     - 1 %
+   * - clock coupling integration
+     - 64.063 aF against 64.323 aF, 0.40 %
+     - 1 %
+   * - clock coupling latch
+     - 128.610 aF against 129.164 aF, 0.43 %
+     - 1 %
+
+The balance of the integration nodes has 0.06 % of room. The stub of local interconnect that lengthens integration_n's reset connection, to make up for the metal2 step of integration_p, already stands at its clearance, and a larger screen over the crossing would add more to integration_p than the stub can make up for.
+
+The new clock route added 2.34 fF of wiring to the clock net. Runs of ``signoff sim signoff/strongarm_sky130.toml delay energy --corner tt,ss_cold`` on copies of the project before and after the change gave the figures below. Both rows were unmet before the change and stay unmet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - decision time at ss_cold
+     - 673.58 ps
+     - 686.05 ps
+   * - decision time at tt
+     - 392.99 ps
+     - 400.82 ps
+   * - energy at tt
+     - 287.68 fJ
+     - 295.49 fJ
+   * - energy at ss_cold
+     - 221.57 fJ
+     - 227.90 fJ
+
+The clock's coupling to the inputs grew from 92 aF to 292 aF on INP and from 134 aF to 426 aF on INN, and kickback at tt went from 7.33 mV to 7.58 mV against the 5 mV stretch row, which was unmet before.

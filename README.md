@@ -11,13 +11,13 @@ A designer on a fresh machine runs two commands from the project's root.
 | `make` | Sizes the default target `targets/strongarm_sky130.tcl`, writes the schematic, symbol and benches, saves them into `design/` and `benches/`, simulates the benches on the schematic at every corner and prints a table of predicted against simulated figures. |
 | `make test` | Runs every test suite. The last line reads `N passed, N failed`. |
 
-Other targets are `make views` (every generated view, into `build/` only, as CI builds them), `make save` (those views copied into `design/` and `benches/`), `make layout` (the GDS in `build/layout/`) and `make signoff`. After a sign-off run, `tclsh bin/compsize costs build/signoff/strongarm_sky130` prints the ngspice starts and seconds of each bench and corner.
+Other targets are `make views` (every generated view, into `build/` only, as CI builds them), `make save` (those views copied into `design/` and `benches/`), `make layout` (the GDS in `build/layout/`), `make check-layout` (the project's layout check of every built layout) and `make signoff`. After a sign-off run, `tclsh bin/compsize costs build/signoff/strongarm_sky130` prints the ngspice starts and seconds of each bench and corner.
 
 The noise bench is a command that `signoff` runs at each corner, `tclsh bin/compsize noise-bench build/benches/strongarm_sky130/noise.tcl`. It gives every MOSFET of the netlist it is handed a trnoise-driven channel-noise source, calibrated at three static cases with `.noise` and `.op`, and fits the input-referred sigma to 576 noisy decisions. On the schematic it runs through `signoff sim signoff/strongarm_sky130.toml noise --corner tt --schematic`. `tclsh bin/compsize noise-checks SETTINGS NETLIST CORNER INTERVAL FOLDER` runs the three static checks of the sources at one trnoise sample interval. The method and its figures are in `doc/transient_noise.rst`.
 
 ## 2. Tools
 
-The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, which CI prints.
+The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout with its Python module (taken from `$PYTHON_EXE`, or `python3` where that is unset) and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. Its own layout check, `checks/layout_check.py`, confirms what `signoff` does not judge: the common centroid of the input pair, the closed and tied guard rings and the balance of the two halves. It is described in `doc/layout_check.rst`. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, which CI prints.
 
 ## 3. Layout of the repository
 
@@ -34,6 +34,7 @@ The folders follow the data flow from target to signed-off cell.
 | `benches/CELL/` | Generated ngspice benches |
 | `layout/sky130/` | Magic layout generators |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `checks/` | The layout check and its Magic extraction script |
 | `tests/` | Test suites, `cases/`, `fixtures/`, `faults/` (patches that plant deliberate test bugs) and `misses` |
 | `doc/` | Design review and notes |
 
