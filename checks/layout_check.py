@@ -553,12 +553,16 @@ def check_balance(extraction, nets, kit):
                         percent <= limit))
     clock = nets["clock"]
     limit = LIMITS["clock_coupling_pct"]
-    for pair in ("integration", "latch"):
-        first = coupling(extraction, clock, nets[pair]["p"])
-        second = coupling(extraction, clock, nets[pair]["n"])
+    pairs = [("integration", "integration_p", nets["integration"]["p"], "integration_n", nets["integration"]["n"]),
+             ("latch", "latch_p", nets["latch"]["p"], "latch_n", nets["latch"]["n"]),
+             ("input", "INP", "INP", "INN", "INN"),
+             ("output", "OUTP", "OUTP", "OUTN", "OUTN")]
+    for pair, first_name, first_net, second_name, second_net in pairs:
+        first = coupling(extraction, clock, first_net)
+        second = coupling(extraction, clock, second_net)
         percent = difference(first, second)
         results.append((f"clock coupling {pair}",
-                        f"clock {clock} to {pair}_p {first:.3f} aF, to {pair}_n {second:.3f} aF, "
+                        f"clock {clock} to {first_name} {first:.3f} aF, to {second_name} {second:.3f} aF, "
                         f"difference {percent:.2f} %, limit {limit} %",
                         percent <= limit))
     return results

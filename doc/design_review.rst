@@ -43,7 +43,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - high
      - One femtofarad more on one integration node moves the trip point by 8 mV to 16 mV, so a 1 mV test input decides wrongly and decision_time has no figure.
      - The layout is mirror-symmetric with the clock buffer on the axis, and the offset bench reports the trip point of the nominal extracted cell. The project row systematic_offset holds it to 0.3 mV at every corner. The layout check holds the capacitances of the two integration nodes within 0.3 % and of the two latch outputs within 1 %, wiring and junctions counted, and the clock's coupling to the two nodes of each pair within 1 %.
-     - The systematic_offset row in ``signoff run`` (step 1). The balance lines of ``make check-layout``, which CI runs, and in ``tests/layout.test`` the planted cases ``layout-2.7`` to ``layout-2.10`` (extra diffusion, and wire just past and just inside the bound on either node) and ``layout-3.1`` to ``layout-3.9`` (latch outputs and clock couplings just past the bound in both orders and just inside it), with ``layout-5.1``, a hand sum of one node.
+     - The systematic_offset row in ``signoff run`` (step 1). The balance lines of ``make check-layout``, which CI runs, and in ``tests/layout.test`` the planted cases ``layout-2.7`` to ``layout-2.10`` (extra diffusion, and wire just past and just inside the bound on either node) and ``layout-3.1`` to ``layout-3.15`` (latch outputs and clock couplings just past the bound in both orders and just inside it), with ``layout-5.1``, a hand sum of one node.
    * - 4
      - CI could not end within 60 minutes.
      - high

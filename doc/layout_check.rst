@@ -64,8 +64,8 @@ Every check prints what it measured on one line that starts with ``pass`` or ``F
      - The capacitances of the two integration nodes differ by at most 0.3 % of their mean.
    * - balance latch
      - The capacitances of the two latch outputs differ by at most 1 % of their mean.
-   * - clock coupling integration, clock coupling latch
-     - The coupling capacitances of the clock net to the two nodes of the pair differ by at most 1 % of their mean.
+   * - clock coupling integration, latch, input, output
+     - The coupling capacitances of the clock net to the two nodes of the pair differ by at most 1 % of their mean. The pairs are the integration nodes, the latch outputs, INP and INN, and OUTP and OUTN.
 
 A segment is a run of adjacent fingers of one device within a row. A run is cut where it crosses the pair's axis, so that the two middle halves of an ABBA row count as two segments. A ring's net is traced by KLayout from the tap through the contacts and metals to a label of the top cell.
 
@@ -126,9 +126,9 @@ The cell of this release still has a two-inverter clock buffer from the CLK pin.
      - ``wire.py``
      - the same stub on integration_p landing at 0.29 %
      - balance integration passes
-   * - layout-3.1 to layout-3.9
+   * - layout-3.1 to layout-3.15
      - ``edit_extraction.py``
-     - the latch_p node's capacitance, or the clock's coupling to one node of a pair, edited to 1.02 % over or under its partner, or 0.98 % apart
+     - the latch_p node's capacitance, or the clock's coupling to one node of each of the four pairs, edited to 1.02 % over or under its partner, or 0.98 % apart
      - the named line fails at 1.02 % in both orders and passes at 0.98 %
    * - layout-4.1 to layout-4.4
      - none
@@ -212,3 +212,69 @@ The new clock route added 2.34 fF of wiring to the clock net. Runs of ``signoff 
      - 227.90 fJ
 
 The clock's coupling to the inputs grew from 92 aF to 292 aF on INP and from 134 aF to 426 aF on INN, and kickback at tt went from 7.33 mV to 7.58 mV against the 5 mV stretch row, which was unmet before.
+
+7. Faults
+---------
+
+``signoff/strongarm_sky130.toml`` names three faults, each a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug. ``signoff run`` plants each in a copy of the project, builds the copy and requires that a check which passes on the clean copy fails. The table gives the three faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Build
+     - Must fail
+   * - half_tail
+     - halves the tail width that the sizing search returns, after the search, with context lines that hold no values
+     - ``make views layout``
+     - spec:decision_time
+   * - broken_guard_ring
+     - leaves a 0.5 um gap in the right side of the p-tap ring round the NMOS core, through its tap, contacts, local interconnect and metal1
+     - ``make layout``
+     - ``make check-layout``, which must print ``no closed p-tap ring``
+   * - shifted_pair
+     - moves the upper INN segment outward by one finger pitch, with its routing following it
+     - ``make layout``
+     - ``make check-layout``, which must print ``FAIL  common centroid``
+
+In ``signoff run signoff/strongarm_sky130.toml --only faults`` at the commit that added them, broken_guard_ring and shifted_pair were caught. The shifted pair also fails the integration balance and the clock coupling of the integration nodes, because the moved segment's drains move their wiring.
+
+The half_tail fault cannot be caught yet, and it stands in ``signoff/pending``. The decision_time row fails without the fault, so the fault proves nothing until decision_time is met with the full tail. The table gives the predicted and extracted decision times with the full tail and with half of it. The predictions are the size step's, with its wiring allowance. The extracted figures with half the tail come from the fault's own run in ``signoff run --only faults``, and those with the full tail from the clean copy's run there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full tail, predicted
+     - Full tail, extracted
+     - Half tail, predicted
+     - Half tail, extracted
+   * - tt
+     - 375.2 ps
+     - 400.8 ps
+     - 466.1 ps
+     - 481.3 ps
+   * - ss_cold
+     - 667.3 ps
+     - 686.1 ps
+     - 827.1 ps
+     - 791.1 ps
+   * - ff_hot
+     - 273.6 ps
+     - 301.9 ps
+     - 330.2 ps
+     - 367.5 ps
+
+The size step prints 827 ps at ss_cold for the tail halved, the prediction in the table. Halving the tail adds 105 ps at ss_cold after extraction against 160 ps predicted. With the tail halved the cell misses 600 ps at ss_cold only. A redesigned cell that met 600 ps at ss_cold by more than about 105 ps would meet it with half the tail as well, and the fault would then stay uncaught by design, which the size step's prediction shows before any layout is drawn.
+
+8. What the check leaves out
+----------------------------
+
+The check is written for the StrongARM of this release, and the limits below are known.
+
+* The roles are those of the StrongARM with output inverters. The preamplifier cell needs roles of its own, and the check fails on it until they exist, because its devices cannot be assigned.
+* The extraction is Magic's typical style only. The balance at the high and low passives of the corners is not checked, but it scales alike on both halves of a mirror-image cell.
+* The junction coefficients are taken at zero bias and tt. The couplings of CLK and of the clock buffer's middle net to the pairs are not bounded, as section 3 says.
+* Only the line kinds of a flat extraction of this cell are parsed. A line of any other kind, such as one that joins two labels of one net, ends the check with an error and must be taught to the parser before the check can pass.
+* A ring is recognised by a hole of one merged tap polygon. Two rings that touch would merge into one polygon, which still has a hole round each core, so each core is still judged by its own hole.

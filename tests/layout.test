@@ -111,10 +111,11 @@ test layout-1.1 {the clean strongarm_sky130 passes every line of the check} -bod
 test layout-1.2 {the clean cell has every device in a role and one line per check} -body {
     lassign $clean status output
     lmap name {roles {common centroid} segments {p-tap ring} {n-tap ring} {balance integration}
-               {balance latch} {clock coupling integration} {clock coupling latch}} {
+               {balance latch} {clock coupling integration} {clock coupling latch}
+               {clock coupling input} {clock coupling output}} {
         expr {[verdict $output $name] ne "missing"}
     }
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 # ------------------------------------------------------------------------------
 # Planted layouts
@@ -217,6 +218,36 @@ test layout-3.8 {clock to latch_n 1.02 % over latch_p fails} -body {
 test layout-3.9 {clock couplings of the latch outputs 0.98 % apart pass} -body {
     lassign [edited clock_latch_inside clock_latch -0.98] status output
     verdict $output {clock coupling latch}
+} -result pass
+
+test layout-3.10 {clock to INP 1.02 % over INN fails} -body {
+    lassign [edited clock_input_over clock_input 1.02] status output
+    list $status [verdict $output {clock coupling input}]
+} -result {1 FAIL}
+
+test layout-3.11 {clock to INN 1.02 % over INP fails} -body {
+    lassign [edited clock_input_under clock_input -1.02] status output
+    list $status [verdict $output {clock coupling input}]
+} -result {1 FAIL}
+
+test layout-3.12 {clock couplings of the inputs 0.98 % apart pass} -body {
+    lassign [edited clock_input_inside clock_input 0.98] status output
+    verdict $output {clock coupling input}
+} -result pass
+
+test layout-3.13 {clock to OUTP 1.02 % over OUTN fails} -body {
+    lassign [edited clock_output_over clock_output 1.02] status output
+    list $status [verdict $output {clock coupling output}]
+} -result {1 FAIL}
+
+test layout-3.14 {clock to OUTN 1.02 % over OUTP fails} -body {
+    lassign [edited clock_output_under clock_output -1.02] status output
+    list $status [verdict $output {clock coupling output}]
+} -result {1 FAIL}
+
+test layout-3.15 {clock couplings of the outputs 0.98 % apart pass} -body {
+    lassign [edited clock_output_inside clock_output -0.98] status output
+    verdict $output {clock coupling output}
 } -result pass
 
 # ------------------------------------------------------------------------------

@@ -44,10 +44,12 @@ if mode == "latch":
     fields[3] = f"{float(fields[3]) + ratio * total(n) - total(p):.4f}"
     lines[index] = " ".join(fields)
 
-# The clock's coupling to the pair's p node is set so that it exceeds the
-# coupling to the n node by the given percentage of their mean.
-elif mode in ("clock_integration", "clock_latch"):
-    pair = nets[mode.split("_")[1]]
+# The clock's coupling to the pair's p node (INP, OUTP) is set so that it
+# exceeds the coupling to the n node by the given percentage of their mean.
+elif mode in ("clock_integration", "clock_latch", "clock_input", "clock_output"):
+    pins = {"input": {"p": "INP", "n": "INN"}, "output": {"p": "OUTP", "n": "OUTN"}}
+    group = mode.split("_")[1]
+    pair = pins[group] if group in pins else nets[group]
     index_p, _ = cap_line(nets["clock"], pair["p"])
     _, coupling_n = cap_line(nets["clock"], pair["n"])
     ratio = (1 + value / 200.0) / (1 - value / 200.0)
