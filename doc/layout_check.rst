@@ -153,7 +153,11 @@ The centroid, wire and edit cases each sit just past or just inside their bound,
 6. Layout of this release
 -------------------------
 
-The layout generator draws each input row as two half rows, one per input, placed by one line each, with their inner strips meeting on the axis. The drawn geometry is the same as that of the single-row generator before it, which a per-layer XOR of the two flattened layouts confirmed. The clock net leaves the buffer down the axis to the clock line over the reset switches, and two mirror-image branches of metal4 carry it from the line's ends down over the sides of the n-tap ring to two gate contacts of the tail, one on each side. A VSS plate of metal4 covers the crossing of the integration nodes between the input rows, and metal1 tied to the n-tap ring's top screens the crossing of the latch outputs from the buffer above it. Without these, the clock coupled 13.7 % more to integration_p than to integration_n and 2.4 % more to latch_n than to latch_p, because integration_p crosses in metal2 over the metal1 of integration_n and the old route ran over both crossings.
+The layout generator draws each input row as two half rows, one per input, placed by one line each, with their inner strips meeting on the axis. The drawn geometry of the pair is the same as that of the single-row generator before it, which a per-layer XOR of the two flattened layouts confirmed.
+
+The clock net leaves the buffer down the axis to the clock line over the reset switches, and two mirror-image branches of metal4 carry it from the line's ends down over the sides of the n-tap ring to two gate contacts of the tail, one on each side. A VSS plate of metal4 covers the crossing of the integration nodes between the input rows, and metal1 tied to the n-tap ring's top screens the crossing of the latch outputs from the buffer above it. Before this route, the clock ran down the axis over both crossings and coupled 13.7 % more to integration_p than to integration_n and 2.4 % more to latch_n than to latch_p, because integration_p crosses in metal2 over the metal1 of integration_n.
+
+The inputs cross over the tail in a twisted crossing. Each input runs in metal3 from its lower-row contact to the axis and in metal2 from the axis out to its lane, so that the two halves are mirror images under the tail's gate contacts. The two cannot change layers at one point, so INP drops past the lower run to a short jog run under it, away from the contacts, and comes back up beyond INN's via. With a straight crossing, INN in metal3 over INP in metal2, the clock coupled 37 % more to INN than to INP, and a 1 mV input through the kickback bench's 1 kOhm sources decided the wrong way at ff_hot.
 
 The table gives the check's figures on the clean cell, from ``make check-layout`` at the commit that carries this note. The cell measures 9.13 um by 21.28 um.
 
@@ -176,21 +180,27 @@ The table gives the check's figures on the clean cell, from ``make check-layout`
      - closed round 8 gates, on VDD
      -
    * - balance integration
-     - 8626.95 aF against 8606.24 aF, 0.240 %
+     - 8627.24 aF against 8606.96 aF, 0.235 %
      - 0.3 %
    * - balance latch
-     - 4090.52 aF against 4093.89 aF, 0.082 %
+     - 4090.52 aF against 4093.90 aF, 0.082 %
      - 1 %
    * - clock coupling integration
-     - 64.063 aF against 64.323 aF, 0.40 %
+     - 64.035 aF against 64.323 aF, 0.45 %
      - 1 %
    * - clock coupling latch
      - 128.610 aF against 129.164 aF, 0.43 %
      - 1 %
+   * - clock coupling input
+     - 356.022 aF against 356.312 aF, 0.08 %
+     - 1 %
+   * - clock coupling output
+     - 14.954 aF against 14.954 aF, 0.00 %
+     - 1 %
 
-The balance of the integration nodes has 0.06 % of room. The stub of local interconnect that lengthens integration_n's reset connection, to make up for the metal2 step of integration_p, already stands at its clearance, and a larger screen over the crossing would add more to integration_p than the stub can make up for.
+The balance of the integration nodes has 0.065 % of room. The stub of local interconnect that lengthens integration_n's reset connection, to make up for the metal2 step of integration_p, already stands at its clearance, and a larger screen over the crossing would add more to integration_p than the stub can make up for.
 
-The new clock route added 2.34 fF of wiring to the clock net. Runs of ``signoff sim signoff/strongarm_sky130.toml delay energy --corner tt,ss_cold`` on copies of the project before and after the change gave the figures below. Both rows were unmet before the change and stay unmet.
+The new clock route added 2.34 fF of wiring to the clock net, and the twisted crossing about 0.2 fF to 0.46 fF to each input. Runs of ``signoff sim signoff/strongarm_sky130.toml`` with the delay, energy and kickback benches on a copy of the project before the two changes, and on one after them, gave the figures below. The kickback figures before the change are those of the last sign-off run before it. Decision time and energy were unmet before the change and stay unmet. The 5 mV kickback row is a stretch row and was unmet before.
 
 .. list-table::
    :header-rows: 1
@@ -200,18 +210,16 @@ The new clock route added 2.34 fF of wiring to the clock net. Runs of ``signoff 
      - After
    * - decision time at ss_cold
      - 673.58 ps
-     - 686.05 ps
+     - 686.24 ps
    * - decision time at tt
      - 392.99 ps
-     - 400.82 ps
+     - 400.86 ps
    * - energy at tt
      - 287.68 fJ
-     - 295.49 fJ
-   * - energy at ss_cold
-     - 221.57 fJ
-     - 227.90 fJ
-
-The clock's coupling to the inputs grew from 92 aF to 292 aF on INP and from 134 aF to 426 aF on INN, and kickback at tt went from 7.33 mV to 7.58 mV against the 5 mV stretch row, which was unmet before.
+     - 295.47 fJ
+   * - kickback at tt, ss_cold, ff_hot
+     - 7.3 mV, 4.7 mV, 16.6 mV
+     - 7.34 mV, 4.71 mV, 16.52 mV
 
 7. Faults
 ---------

@@ -52,6 +52,9 @@ namespace eval ::strongarm {
         track_pitch      0.45
         run_pitch        0.50
         crossing_reach   0.55
+        twist_reach      0.315
+        jog_drop         0.35
+        jog_step         0.40
         balance_stub     0.46
     }
 }
@@ -681,16 +684,22 @@ proc ::strongarm::plan_rows {} {
     variable height
 
     # Tail, with the crossing of INP and INN over it and under the gate
-    # contact's landings
+    # contact's landings. The VSS spine's stack stands one metal3 space
+    # under the crossing and clear of the ring's metal1.
     set height(pring_bottom) 0.0
     set height(bottom) [expr {$height(pring_bottom) - $rule(tap_metal)}]
     set landing [expr {0.245 + 0.3 + $rule(m3_half)}]
+    set spine [expr {0.165 + 0.3 + 0.245}]
+    set floor [expr {$height(pring_bottom) + $rule(tap_metal) + 0.14 + 0.16}]
     set tail [expr {2 * [half tail]}]
     set bottom [expr {max($height(pring_bottom) + $rule(tap_half) + $rule(tap_clearance), \
-        $height(pring_bottom) + $landing + $rule(run_pitch) - $rule(contact_offset) - $tail)}]
+        $floor + $spine + $rule(jog_drop) + $rule(run_pitch) + $landing - \
+        $rule(contact_offset) - $tail)}]
     place tail tail 0.0 $bottom
-    set height(inn) [expr {[contact_height tail 1] - $landing}]
-    set height(inp) [expr {$height(inn) - $rule(run_pitch)}]
+    set height(run_upper) [expr {[contact_height tail 1] - $landing}]
+    set height(run_lower) [expr {$height(run_upper) - $rule(run_pitch)}]
+    set height(run_jog) [expr {$height(run_lower) - $rule(jog_drop)}]
+    set height(spine) [expr {$height(run_jog) - $spine}]
 
     # Tail bus between the tail's gate contact and the lower row's
     set height(tail_contact) [contact_height tail 1]
@@ -973,10 +982,9 @@ proc ::strongarm::draw_input_pair {} {
     set margin $rule(screen_margin)
     rect m4 [expr {-$reach - $margin}] [expr {$low - $margin}] \
         [expr {$reach + $margin}] [expr {$high + $margin}]
-    set y [expr {($height(pring_bottom) + $height(inp)) / 2.0}]
     set index [lsearch -exact $nets(tail) VSS]
-    stack [strip tail $index] $y m4
-    wire m4 $rule(m4_half) [strip tail $index] $y [strip tail $index] $low
+    stack [strip tail $index] $height(spine) m4
+    wire m4 $rule(m4_half) [strip tail $index] $height(spine) [strip tail $index] $low
 
     # Gate bars: the lower row's on its lower side, contacted beyond each
     # segment's outer strip, the upper row's on its upper side, over each
@@ -1051,32 +1059,48 @@ proc ::strongarm::draw_dummies {} {
 
 # INP and INN. Each takes its upper row contact out to a metal3 lane over
 # the dummies and down to its pin, and its lower row contact down beside the
-# rows to a run over the tail transistor, where the two cross.
+# rows to a twisted crossing over the tail transistor.
 proc ::strongarm::draw_inputs {} {
     variable rule
     variable column
     variable height
     variable contact
     set lane $column(lane)
-    foreach net {INP INN} sign {-1 1} upper {upper_left upper_right} lower {lower_right lower_left} {
-        lassign [dict get $contact $upper] x y
+    set upper $height(run_upper)
+    set lower $height(run_lower)
+    set twist $rule(twist_reach)
+    foreach sign {-1 1} upper_key {upper_left upper_right} lower_key {lower_right lower_left} {
+        lassign [dict get $contact $upper_key] x y
         stack $x $y m1
         wire m1 $rule(m1_half) $x $y [expr {$sign * $lane}] $y
         via1 [expr {$sign * $lane}] $y
         via2 [expr {$sign * $lane}] $y
         wire m3 $rule(m3_half) [expr {$sign * $lane}] $y [expr {$sign * $lane}] $height(bottom)
-        lassign [dict get $contact $lower] x y
-        if {$net eq "INP"} {
-            stack $x $y m2
-            wire m2 $rule(m2_half) $x $y $x $height(inp) [expr {$sign * $lane}] $height(inp)
-            via2 [expr {$sign * $lane}] $height(inp)
-        } else {
-            stack $x $y m2
-            wire m2 $rule(m2_half) $x $y $x $height(inn)
-            via2 $x $height(inn)
-            wire m3 $rule(m3_half) $x $height(inn) [expr {$sign * $lane}] $height(inn)
-        }
+        lassign [dict get $contact $lower_key] x y
+        stack $x $y m2
+        wire m2 $rule(m2_half) $x $y $x $upper
+        via2 $x $upper
+        wire m3 $rule(m3_half) $x $upper [expr {-$sign * $twist}] $upper
+        via2 [expr {$sign * $lane}] $lower
     }
+
+    # Twisted crossing. Each input runs in metal3 on the upper run from its
+    # contact to the axis and in metal2 on the lower run from the axis out
+    # to its lane, so that the two halves are mirror images and the clock's
+    # tail gate contacts above couple to both alike. The two cannot change
+    # runs at one point, so INN steps down left of the axis, and INP steps
+    # down right of it past the lower run to the jog run, away from the
+    # contacts, and comes back up beyond INN's via. The steps are as wide
+    # as a via's metal3, because a narrower step leaves a notch under the
+    # upper run that fails the metal3 spacing.
+    wire m3 0.165 -$twist $upper -$twist $lower
+    via2 -$twist $lower
+    wire m2 $rule(m2_half) -$twist $lower $lane $lower
+    set back [expr {-$twist - $rule(jog_step)}]
+    wire m3 0.165 $twist $upper $twist $height(run_jog)
+    via2 $twist $height(run_jog)
+    wire m2 $rule(m2_half) $twist $height(run_jog) $back $height(run_jog) \
+        $back $lower -$lane $lower
 }
 
 # ------------------------------------------------------------------------------
