@@ -21,23 +21,29 @@ dbu = layout.dbu
 width = round(0.14 / dbu)
 space = round(0.14 / dbu)
 frame = top.bbox().enlarged(-round(0.5 / dbu))
+
+
+def stub_box(box, dx, dy, length):
+    """A stub of the given length out of one side of a box, on its centre line."""
+    centre = box.center()
+    if dx:
+        edge = box.right if dx > 0 else box.left
+        return plant.db.Box(edge, centre.y - width // 2, edge + dx * length, centre.y + width // 2)
+    edge = box.top if dy > 0 else box.bottom
+    return plant.db.Box(centre.x - width // 2, edge, centre.x + width // 2, edge + dy * length)
+
+
 best = None
 shapes = plant.net_shapes(layout, top, clean_ext, node, ["metal1", "metal2"])
 for name in ("metal2", "metal1"):
     others = plant.region(top, plant.layer(layout, name)) - shapes[name]
     for box in shapes[name].decompose_trapezoids_to_region().each():
         box = box.bbox()
-        centre = box.center()
         for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             free = 0
             for step in range(1, 80):
                 length = step * round(0.05 / dbu)
-                if dx:
-                    edge = box.right if dx > 0 else box.left
-                    stub = plant.db.Box(edge, centre.y - width // 2, edge + dx * length, centre.y + width // 2)
-                else:
-                    edge = box.top if dy > 0 else box.bottom
-                    stub = plant.db.Box(centre.x - width // 2, edge, centre.x + width // 2, edge + dy * length)
+                stub = stub_box(box, dx, dy, length)
                 if not frame.contains(stub.p1) or not frame.contains(stub.p2):
                     break
                 if not (others & plant.db.Region(stub.enlarged(space))).is_empty():
@@ -54,14 +60,7 @@ def build(length, gds):
     layout_copy = plant.db.Layout()
     layout_copy.read(gds_base)
     cell = layout_copy.cell(plant.CELL)
-    centre = box.center()
-    if dx:
-        edge = box.right if dx > 0 else box.left
-        stub = plant.db.Box(edge, centre.y - width // 2, edge + dx * length, centre.y + width // 2)
-    else:
-        edge = box.top if dy > 0 else box.bottom
-        stub = plant.db.Box(centre.x - width // 2, edge, centre.x + width // 2, edge + dy * length)
-    cell.shapes(plant.layer(layout_copy, name)).insert(stub)
+    cell.shapes(plant.layer(layout_copy, name)).insert(stub_box(box, dx, dy, length))
     layout_copy.write(gds)
 
 

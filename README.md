@@ -17,7 +17,7 @@ The noise bench is a command that `signoff` runs at each corner, `tclsh bin/comp
 
 ## 2. Tools
 
-The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout with its Python module (taken from `$PYTHON_EXE`, or `python3` where that is unset) and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. Its own layout check, `checks/layout_check.py`, confirms what `signoff` does not judge: the common centroid of the input pair, the closed and tied guard rings and the balance of the two halves. It is described in `doc/layout_check.rst`. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, which CI prints.
+The project needs Tcl 8.6 with tcllib, ngspice, xschem, Magic, netgen, KLayout with its Python module (taken from `$PYTHON_EXE`, or `python3` where that is unset) and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of the machine, which judges the built layout after extraction against the specification in `signoff/strongarm_sky130.limits.toml`. The project writes no check of its own for what `signoff` judges. Its own layout check, `checks/layout_check.py`, confirms what `signoff` does not judge: the common centroid of the input pair, the closed and tied guard rings and the balance of the two halves. It is described in the note Layout check of strongarm_sky130 in `doc/`. A cell is signed off only when the last line of `signoff run signoff/strongarm_sky130.toml` is SIGNOFF PASS. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of open items, which CI prints.
 
 ## 3. Layout of the repository
 
