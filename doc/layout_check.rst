@@ -159,7 +159,7 @@ The clock net leaves the buffer down the axis to the clock line over the reset s
 
 The inputs cross over the tail in a twisted crossing. Each input runs in metal3 from its lower-row contact to the axis and in metal2 from the axis out to its lane, so that the two halves are mirror images under the tail's gate contacts. The two cannot change layers at one point, so INP drops past the lower run to a short jog run under it, away from the contacts, and comes back up beyond INN's via. With a straight crossing, INN in metal3 over INP in metal2, the clock coupled 37 % more to INN than to INP, and a 1 mV input through the kickback bench's 1 kOhm sources decided the wrong way at ff_hot.
 
-The table gives the check's figures on the clean cell, from ``make check-layout`` at the commit that carries this note. The cell measures 9.13 um by 21.28 um.
+The table gives the check's figures on the clean cell, from the layout-check part of ``.ci/run`` on a clean clone of commit 0c17d55. The cell measures 9.13 um by 21.28 um.
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +246,9 @@ The new clock route added 2.34 fF of wiring to the clock net, and the twisted cr
      - ``make layout``
      - ``make check-layout``, which must print ``FAIL  common centroid``
 
-In ``signoff run signoff/strongarm_sky130.toml --only faults`` at the commit that added them, broken_guard_ring and shifted_pair were caught. The shifted pair also fails the integration balance and the clock coupling of the integration nodes, because the moved segment's drains move their wiring.
+In the sign-off run of ``.ci/run`` on a clean clone of commit 0c17d55, broken_guard_ring and shifted_pair were caught. The shifted pair also fails the integration balance and the clock coupling of the integration nodes, because the moved segment's drains move their wiring.
 
-The half_tail fault cannot be caught yet, and it stands in ``signoff/pending``. The decision_time row fails without the fault, so the fault proves nothing until decision_time is met with the full tail. The table gives the predicted and extracted decision times with the full tail and with half of it. The predictions are the size step's, with its wiring allowance. The extracted figures with half the tail come from the fault's own run in ``signoff run --only faults``, and those with the full tail from the clean copy's run there.
+The half_tail fault cannot be caught yet, and it stands in ``signoff/pending``. The decision_time row fails without the fault, so the fault proves nothing until decision_time is met with the full tail. The table gives the predicted and extracted decision times with the full tail and with half of it. The predictions are the size step's, with its wiring allowance. The extracted figures come from the same sign-off run, those with half the tail from the fault's own run and those with the full tail from the decision_time row.
 
 .. list-table::
    :header-rows: 1
@@ -260,14 +260,14 @@ The half_tail fault cannot be caught yet, and it stands in ``signoff/pending``. 
      - Half tail, extracted
    * - tt
      - 375.2 ps
-     - 400.8 ps
+     - 400.9 ps
      - 466.1 ps
      - 481.3 ps
    * - ss_cold
      - 667.3 ps
-     - 686.1 ps
+     - 686.2 ps
      - 827.1 ps
-     - 791.1 ps
+     - 791.2 ps
    * - ff_hot
      - 273.6 ps
      - 301.9 ps
