@@ -317,33 +317,47 @@ class Layout:
 
     def net_of_tap(self, polygon):
         """Name of the net that a tap polygon is wired to, or an empty string."""
-        connector = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        layers = {}
-        for name in ("tap", "licon", "li", "mcon", "metal1", "via1", "metal2", "via2",
-                     "metal3", "via3", "metal4", "via4", "metal5"):
-            layer, datatype = self.kit["layers"][name]
-            index = self.layout.find_layer(layer, datatype)
-            if index is None:
-                index = self.layout.layer(layer, datatype)
-            layers[name] = connector.make_layer(index, name)
-        chain = ["tap", "licon", "li", "mcon", "metal1", "via1", "metal2", "via2",
-                 "metal3", "via3", "metal4", "via4", "metal5"]
-        for name in chain:
-            connector.connect(layers[name])
-        for lower, upper in zip(chain, chain[1:]):
-            connector.connect(layers[lower], layers[upper])
-        for name, (layer, datatype) in self.kit["labels"].items():
-            index = self.layout.find_layer(layer, datatype)
-            if index is None:
-                continue
-            text = connector.make_text_layer(index, name + "_label")
-            connector.connect(layers[name], text)
-        connector.extract_netlist()
-        point = interior_point(polygon, self.layout.dbu)
-        net = connector.probe_net(layers["tap"], point)
+        connector, layers = connectivity(self.layout, self.top, self.kit, "tap")
+        net = connector.probe_net(layers["tap"], interior_point(polygon, self.layout.dbu))
         if net is None:
             return ""
         return net.name or ""
+
+
+WIRING = ["licon", "li", "mcon", "metal1", "via1", "metal2", "via2",
+          "metal3", "via3", "metal4", "via4", "metal5"]
+
+
+def connectivity(layout, cell, kit, base):
+    """Extracted nets of a cell from a base conductor up through metal5, named by
+    the labels. The base is the tap, or sd, the diffusion outside the gates."""
+    connector = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def index(name):
+        layer, datatype = kit["layers"][name]
+        found = layout.find_layer(layer, datatype)
+        return layout.layer(layer, datatype) if found is None else found
+
+    layers = {}
+    if base == "sd":
+        layers["sd"] = (connector.make_layer(index("diff"), "diff")
+                        - connector.make_layer(index("poly"), "poly"))
+        connector.register(layers["sd"], "sd")
+    else:
+        layers[base] = connector.make_layer(index(base), base)
+    for name in WIRING:
+        layers[name] = connector.make_layer(index(name), name)
+    chain = [base] + WIRING
+    for name in chain:
+        connector.connect(layers[name])
+    for lower, upper in zip(chain, chain[1:]):
+        connector.connect(layers[lower], layers[upper])
+    for name, (layer, datatype) in kit["labels"].items():
+        found = layout.find_layer(layer, datatype)
+        if found is not None:
+            connector.connect(layers[name], connector.make_text_layer(found, name + "_label"))
+    connector.extract_netlist()
+    return connector, layers
 
 
 def polygon_moments(polygon, dbu):

@@ -139,7 +139,6 @@ def integration_difference(ext):
 
 NODE_TYPES = {"ndif": "sd", "pdif": "sd", "ndiff": "sd", "pdiff": "sd", "li": "li",
               "m1": "metal1", "m2": "metal2", "m3": "metal3", "m4": "metal4"}
-CHAIN = ["sd", "licon", "li", "mcon", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4"]
 
 
 def node_point(ext, name):
@@ -158,21 +157,9 @@ def node_point(ext, name):
 
 def net_shapes(layout, top, ext, name, layers):
     """Merged shapes of one node on the given layers of a flat layout."""
-    connector = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    made = {}
-    diffusion = connector.make_layer(layer(layout, "diff"), "diff")
-    poly = connector.make_layer(layer(layout, "poly"), "poly")
-    made["sd"] = diffusion - poly
-    connector.register(made["sd"], "sd")
-    for name_ in CHAIN[1:]:
-        made[name_] = connector.make_layer(layer(layout, name_), name_)
-    for name_ in CHAIN:
-        connector.connect(made[name_])
-    for lower, upper in zip(CHAIN, CHAIN[1:]):
-        connector.connect(made[lower], made[upper])
-    connector.extract_netlist()
+    connector, made = layout_check.connectivity(layout, top, layout_check.KITS[KIT], "sd")
     kind, x, y = node_point(ext, name)
     net = connector.probe_net(made[kind], db.DPoint(x, y))
     if net is None:
         raise SystemExit(f"no net at the point of node {name}")
-    return {name_: connector.shapes_of_net(net, made[name_], True) for name_ in layers}
+    return {layer_name: connector.shapes_of_net(net, made[layer_name], True) for layer_name in layers}
