@@ -10,7 +10,7 @@ namespace eval ::compsize::schematic {
     variable ports {
         INP   devices/ipin.sym   -140  -20   0
         INN   devices/ipin.sym    140  -20   1
-        CLK   devices/ipin.sym   -760  120   0
+        CLK   devices/ipin.sym   -300  120   0
         OUTP  devices/opin.sym    360  120   0
         OUTN  devices/opin.sym    680  120   0
         VDD   devices/iopin.sym  -540 -320   1
@@ -20,21 +20,17 @@ namespace eval ::compsize::schematic {
     # Devices, placed with the kit's pin offsets
     #   name                   role               type  x     y     flip  drain           gate            source          body
     variable devices {
-        Mclock_first_p         clock_first_p      pmos  -700   70   0     clock_bar       CLK             VDD             VDD
-        Mclock_first_n         clock_first_n      nmos  -700  170   0     clock_bar       CLK             VSS             VSS
-        Mclock_second_p        clock_second_p     pmos  -420   70   0     clock_internal  clock_bar       VDD             VDD
-        Mclock_second_n        clock_second_n     nmos  -420  170   0     clock_internal  clock_bar       VSS             VSS
-        Mtail                  tail               nmos   -20  120   0     tail            clock_internal  VSS             VSS
+        Mtail                  tail               nmos   -20  120   0     tail            CLK             VSS             VSS
         Minput_p               input              nmos  -120  -20   0     integration_p   INP             tail            VSS
         Minput_n               input              nmos   120  -20   1     integration_n   INN             tail            VSS
         Mlatch_n_p             latch_n            nmos  -120 -140   0     latch_p         latch_n         integration_p   VSS
         Mlatch_n_n             latch_n            nmos   120 -140   1     latch_n         latch_p         integration_n   VSS
         Mlatch_p_p             latch_p            pmos  -120 -260   0     latch_p         latch_n         VDD             VDD
         Mlatch_p_n             latch_p            pmos   120 -260   1     latch_n         latch_p         VDD             VDD
-        Mreset_integration_p   reset_integration  pmos  -560 -140   0     integration_p   clock_internal  VDD             VDD
-        Mreset_integration_n   reset_integration  pmos   560 -140   1     integration_n   clock_internal  VDD             VDD
-        Mreset_latch_p         reset_latch        pmos  -340 -260   0     latch_p         clock_internal  VDD             VDD
-        Mreset_latch_n         reset_latch        pmos   340 -260   1     latch_n         clock_internal  VDD             VDD
+        Mreset_integration_p   reset_integration  pmos  -560 -140   0     integration_p   CLK             VDD             VDD
+        Mreset_integration_n   reset_integration  pmos   560 -140   1     integration_n   CLK             VDD             VDD
+        Mreset_latch_p         reset_latch        pmos  -340 -260   0     latch_p         CLK             VDD             VDD
+        Mreset_latch_n         reset_latch        pmos   340 -260   1     latch_n         CLK             VDD             VDD
         Moutput_p_p            output_p           pmos   300   70   0     OUTP            latch_p         VDD             VDD
         Moutput_n_p            output_n           nmos   300  170   0     OUTP            latch_p         VSS             VSS
         Moutput_p_n            output_p           pmos   620   70   0     OUTN            latch_n         VDD             VDD
@@ -57,17 +53,9 @@ namespace eval ::compsize::schematic {
         {Mreset_integration_p.D {-540 -80} {-100 -80}}
         {Mreset_integration_n.D {540 -80} {100 -80}}
         {Minput_p.S {-100 40} {0 40} {100 40} Minput_n.S}
+        {{-300 120} Mtail.G}
         {{0 40} {0 60} Mtail.D}
         {Mtail.S {0 170}}
-        {{-760 120} {-720 120}}
-        {Mclock_first_p.G {-720 120} Mclock_first_n.G}
-        {Mclock_first_p.D {-680 120} Mclock_first_n.D}
-        {{-680 120} {-580 120} {-440 120}}
-        {{-580 120} {-580 100}}
-        {Mclock_second_p.G {-440 120} Mclock_second_n.G}
-        {Mclock_second_p.D {-400 120} Mclock_second_n.D}
-        {{-400 120} {-300 120} Mtail.G}
-        {{-300 120} {-300 100}}
         {{240 120} {280 120}}
         {Moutput_p_p.G {280 120} Moutput_n_p.G}
         {Moutput_p_p.D {320 120} Moutput_n_p.D}
@@ -87,8 +75,6 @@ namespace eval ::compsize::schematic {
         integration_p   -540  -80   left
         integration_n    540  -80   right
         tail               0   60   right
-        clock_bar       -580  100   right
-        clock_internal  -300  100   right
         latch_p          240  120   left
         latch_n          560  120   left
     }

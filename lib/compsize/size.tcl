@@ -5,7 +5,6 @@
 namespace eval ::compsize::size {
     variable roles {
         tail input latch_n latch_p reset_integration reset_latch
-        clock_first_n clock_first_p clock_second_n clock_second_p
         output_n output_p
     }
 }
