@@ -27,7 +27,7 @@ PYTHON    ?= $(or $(PYTHON_EXE),python3)
 LAYOUTS   := $(sort $(GDS) $(wildcard $(BUILD)/layout/*.gds))
 EXTRACTED := $(LAYOUTS:.gds=.ext)
 
-.PHONY: all views save simulate report layout check-layout test signoff clean
+.PHONY: all views save simulate report layout check-layout wiring test signoff clean
 .DELETE_ON_ERROR:
 
 # ------------------------------------------------------------------------------
@@ -105,6 +105,14 @@ check-layout: $(EXTRACTED)
 $(BUILD)/layout/%.ext: $(BUILD)/layout/%.gds checks/extract.tcl
 	GDS=$< CELL=$* EXT=$@ magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc checks/extract.tcl </dev/null
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+# Extracted wiring of each budget net, written to the committed design folder
+wiring: $(BUILD)/layout/$(CELL).ext $(TARGET) intent/strongarm.tcl lib/compsize/wiring.tcl
+	$(COMPSIZE) wiring $(CELL)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

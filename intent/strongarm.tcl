@@ -7,16 +7,33 @@ namespace eval ::compsize::strongarm {
     variable test_input         1e-3
     variable source_resistance  1e3
 
-    # Wiring of the drawn cell in F, added to each node's device capacitance.
-    # The values are the extracted wiring of the compact layout on an earlier
-    # candidate with a 14 um pair, rounded up to the next 0.1 fF.
-    variable wiring {
-        integration     2.8e-15
-        latch           2.9e-15
-        clock_bar       1.0e-15
-        clock_internal  4.5e-15
-        output          0.8e-15
+    # Wiring budget in F of each net, the extracted capacitance of the net
+    # less that of its devices, in total to every other net
+    variable wiring_budget {
+        integration_p  1.5e-15
+        integration_n  1.5e-15
+        latch_p        1.5e-15
+        latch_n        1.5e-15
+        tail           2.0e-15
+        CLK            3.0e-15
+        OUTP           1.0e-15
+        OUTN           1.0e-15
     }
+
+    # Nets of each node that the equations name
+    variable wiring_nodes {
+        integration  {integration_p integration_n}
+        latch        {latch_p latch_n}
+        tail         {tail}
+        clock        {CLK}
+        output       {OUTP OUTN}
+    }
+
+    # Wiring allowance in F of each node, and the factor that scales the
+    # noise model to the noise bench. The size step sets both from the
+    # cell's committed files.
+    variable wiring           {}
+    variable noise_correction 1.0
 }
 
 # ------------------------------------------------------------------------------
@@ -54,6 +71,21 @@ proc ::compsize::strongarm::kelvin {quantities} {
     return [expr {[dict get $quantities temp] + 273.15}]
 }
 
+# The solved operating points of one sizing are kept while its figures are
+# made, keyed by the corner's supply and temperature, because every figure
+# solves them again. Outside that the command runs each time.
+proc ::compsize::strongarm::recall {name quantities command} {
+    variable memory
+    if {![info exists memory]} {
+        return [uplevel 1 $command]
+    }
+    set key [list $name [dict get $quantities vdd] [dict get $quantities temp]]
+    if {![dict exists $memory $key]} {
+        dict set memory $key [uplevel 1 $command]
+    }
+    return [dict get $memory $key]
+}
+
 # ------------------------------------------------------------------------------
 # Operating point at the start of evaluation
 # ------------------------------------------------------------------------------
@@ -61,6 +93,10 @@ proc ::compsize::strongarm::kelvin {quantities} {
 # The tail node settles where the pair's current, at V_GS = V_CM - V_tail
 # with its body at VSS, equals the tail's triode current at V_DS = V_tail.
 proc ::compsize::strongarm::operating_point {quantities sizes} {
+    return [recall [list operating_point $sizes] $quantities [list solve_operating_point $quantities $sizes]]
+}
+
+proc ::compsize::strongarm::solve_operating_point {quantities sizes} {
     set length [format %.2f [dict get $sizes input l]]
     if {![dict exists $quantities input $length]} {
         ::compsize::fail "no input device data at L = $length um"
@@ -95,6 +131,10 @@ proc ::compsize::strongarm::operating_point {quantities sizes} {
 # Integration ends when the latch NMOS conducts. Its gate and drain sit at
 # VDD and its body at VSS, so the drop is its threshold at V_SB = VDD - drop.
 proc ::compsize::strongarm::latch_threshold {quantities} {
+    return [recall latch_threshold $quantities [list solve_latch_threshold $quantities]]
+}
+
+proc ::compsize::strongarm::solve_latch_threshold {quantities} {
     set vdd [dict get $quantities vdd]
     set table [dict get $quantities threshold_n]
     set low [expr {max(0.0, $vdd - [lindex $table end-2])}]
@@ -116,6 +156,10 @@ proc ::compsize::strongarm::latch_threshold {quantities} {
 # The latch PMOS turns on once the opposite latch output has dropped by its
 # threshold, with its gate and drain moving together.
 proc ::compsize::strongarm::pmos_threshold {quantities} {
+    return [recall pmos_threshold $quantities [list solve_pmos_threshold $quantities]]
+}
+
+proc ::compsize::strongarm::solve_pmos_threshold {quantities} {
     set table [dict get $quantities threshold_p]
     set low [lindex $table 0]
     set high [lindex $table end-2]
@@ -154,11 +198,8 @@ proc ::compsize::strongarm::latch_transconductance {quantities type} {
 # ------------------------------------------------------------------------------
 
 proc ::compsize::strongarm::capacitances {quantities sizes load} {
-    variable wiring
     set drain_n(input)     [expr {[width $sizes input] * [drain_per_width $quantities n [dict get $sizes input nf]]}]
-    foreach {role type} {latch_n n latch_p p reset_integration p reset_latch p
-                         clock_first_n n clock_first_p p clock_second_n n clock_second_p p
-                         output_n n output_p p tail n} {
+    foreach {role type} {latch_n n latch_p p reset_integration p reset_latch p output_n n output_p p tail n} {
         set drain($role) [expr {[width $sizes $role] * [drain_per_width $quantities $type [dict get $sizes $role nf]]}]
     }
     set gate_n [expr {[dict get $quantities gate_swing_n] * 1e6}]
@@ -172,27 +213,72 @@ proc ::compsize::strongarm::capacitances {quantities sizes load} {
         + $gate_n * [width $sizes latch_n] + $gate_p * [width $sizes latch_p]
         + $gate_n * [width $sizes output_n] + $gate_p * [width $sizes output_p]}]
 
-    # Clock nodes
-    set pin [expr {$gate_n * [width $sizes clock_first_n] + $gate_p * [width $sizes clock_first_p]}]
-    set clock_bar [expr {$drain(clock_first_n) + $drain(clock_first_p)
-        + $gate_n * [width $sizes clock_second_n] + $gate_p * [width $sizes clock_second_p]}]
-
-    # The drains of both integration resets and of one latch reset swing by
-    # the full supply against the falling gate, so their overlap counts twice
-    set miller [expr {2.0 * [dict get $quantities overlap_p] * 1e6
-        * (2.0 * [width $sizes reset_integration] + [width $sizes reset_latch])}]
-    set clock_internal [expr {$drain(clock_second_n) + $drain(clock_second_p)
-        + $gate_n * [width $sizes tail]
-        + 2 * $gate_p * ([width $sizes reset_integration] + [width $sizes reset_latch]) + $miller}]
+    # Tail node: both pair sources and the tail drain
+    set tail [expr {2.0 * $drain_n(input) + $drain(tail)}]
 
     # Output with its load
     set output [expr {$drain(output_n) + $drain(output_p) + $load}]
-    set nodes [dict create integration $integration latch $latch pin $pin \
-        clock_bar $clock_bar clock_internal $clock_internal output $output]
-    dict for {node capacitance} $wiring {
-        dict set nodes $node [expr {[dict get $nodes $node] + $capacitance}]
+
+    set nodes [dict create integration $integration latch $latch tail $tail output $output]
+    foreach node [dict keys $nodes] {
+        dict set nodes $node [expr {[dict get $nodes $node] + [allowance $node]}]
     }
+    dict set nodes clock [dict get [clock_pin $quantities $sizes] value]
     return $nodes
+}
+
+proc ::compsize::strongarm::allowance {node} {
+    variable wiring
+    if {![dict exists $wiring $node]} {
+        ::compsize::fail "no wiring allowance for the $node node"
+    }
+    return [dict get $wiring $node]
+}
+
+# Wiring allowance of each node from the wiring of its nets, the greatest
+# of the nets where a node has two
+proc ::compsize::strongarm::node_wiring {nets} {
+    variable wiring_nodes
+    set result [dict create]
+    dict for {node names} $wiring_nodes {
+        set greatest {}
+        foreach net $names {
+            if {![dict exists $nets $net]} {
+                ::compsize::fail "no wiring for the net $net"
+            }
+            set value [dict get $nets $net]
+            if {$greatest eq {} || $value > $greatest} {
+                set greatest $value
+            }
+        }
+        dict set result $node $greatest
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# CLK pin capacitance
+# ------------------------------------------------------------------------------
+
+# The charge that the CLK pin takes in a cycle over the clock's high level.
+# The gates of the tail and the four resets swing across the supply. While
+# CLK is held high, both integration nodes and one latch output fall by the
+# supply and the other latch output dips by the PMOS threshold, and the tail
+# node falls from its reset level, so their gate-drain overlap draws that
+# charge through the pin a second time.
+proc ::compsize::strongarm::clock_pin {quantities sizes} {
+    set vdd [dict get $quantities vdd]
+    set reset_integration [width $sizes reset_integration]
+    set reset_latch [width $sizes reset_latch]
+    set gates [expr {1e6 * ([dict get $quantities gate_swing_n] * [width $sizes tail]
+        + 2.0 * [dict get $quantities gate_swing_p] * ($reset_integration + $reset_latch))}]
+    set dip [expr {[pmos_threshold $quantities] / $vdd}]
+    set source [pair_source $quantities $sizes [dict get $quantities input_cm]]
+    set overlap [expr {1e6 * ([dict get $quantities overlap_p] * (2.0 * $reset_integration + $reset_latch * (1.0 + $dip))
+        + [dict get $quantities overlap_n] * [width $sizes tail] * $source / $vdd)}]
+    set wiring [allowance clock]
+    return [dict create value [expr {$gates + $overlap + $wiring}] terms [dict create \
+        gates $gates overlap $overlap wiring $wiring]]
 }
 
 # ------------------------------------------------------------------------------
@@ -275,16 +361,24 @@ proc ::compsize::strongarm::stage {quantities sizes role type capacitance input_
     return [list [expr {$transition / 2.0 + $input_transition / 2.0}] $transition]
 }
 
+# Tail turn-on after the 50 % point of the CLK edge. CLK ramps linearly over
+# the edge, and integration is taken to start when the tail's saturation
+# current, square in the gate overdrive, reaches the pair's current.
+proc ::compsize::strongarm::turn_on {quantities sizes clock_edge} {
+    set vdd [dict get $quantities vdd]
+    set threshold [lindex [dict get $quantities threshold_n] 1]
+    set pair [expr {2.0 * [dict get [operating_point $quantities $sizes] value]}]
+    set full [expr {[width $sizes tail] * 1e6 * [dict get $quantities on_n id]}]
+    set gate [expr {$threshold + ($vdd - $threshold) * sqrt(min(1.0, $pair / $full))}]
+    return [expr {max(0.0, $clock_edge * ($gate / $vdd - 0.5))}]
+}
+
 proc ::compsize::strongarm::decision_time {quantities sizes load {clock_edge 50e-12}} {
     variable test_input
     set vdd [dict get $quantities vdd]
     set nodes [capacitances $quantities $sizes $load]
     set integration [dict get [integration $quantities $sizes $load] terms]
-
-    # CLK rising: clock_bar falls, clock_internal rises
-    lassign [stage $quantities $sizes clock_first_n n [dict get $nodes clock_bar] $clock_edge] first first_transition
-    lassign [stage $quantities $sizes clock_second_p p [dict get $nodes clock_internal] $first_transition] second second_transition
-    set clock [expr {$first + $second}]
+    set clock [turn_on $quantities $sizes $clock_edge]
 
     # Latch outputs fall by the PMOS threshold with the pair's current
     set current [dict get $integration current]
@@ -324,18 +418,8 @@ proc ::compsize::strongarm::energy {quantities sizes load {clock_edge 50e-12}} {
     set integration [expr {2.0 * [dict get $nodes integration] * $square}]
     set latch [expr {[dict get $nodes latch] * $vdd * ($vdd + [pmos_threshold $quantities])}]
     set output [expr {[dict get $nodes output] * $square}]
-    set clock [expr {([dict get $nodes pin] + [dict get $nodes clock_bar] + [dict get $nodes clock_internal]) * $square}]
-
-    # Reset overlap: as clock_internal falls, the reset switches open
-    # before the tail has shut, and current flows from VDD straight through
-    # the pair and the tail. The tail current is taken at the middle of the
-    # window, where a square law leaves a quarter of its full current.
-    lassign [stage $quantities $sizes clock_first_p p [dict get $nodes clock_bar] $clock_edge] first first_transition
-    lassign [stage $quantities $sizes clock_second_n n [dict get $nodes clock_internal] $first_transition] second falling
-    set threshold_n [lindex [dict get $quantities threshold_n] 1]
-    set window [expr {max(0.0, $vdd - [pmos_threshold $quantities] - $threshold_n) / $vdd}]
-    set tail_current [expr {[width $sizes tail] * 1e6 * [dict get $quantities on_n id] / 4.0}]
-    set overlap [expr {$vdd * $tail_current * $window * $falling}]
+    set clock [expr {[dict get $nodes clock] * $square}]
+    set overlap [edge_overlap $quantities $sizes $clock_edge]
 
     # Pair refill: at the end of evaluation both input devices sit in triode
     # with their channels formed. At reset the drains and the tail node are
@@ -344,17 +428,47 @@ proc ::compsize::strongarm::energy {quantities sizes load {clock_edge 50e-12}} {
     set cm [dict get $quantities input_cm]
     set source [pair_source $quantities $sizes $cm]
     set gate [expr {[width $sizes input] * 1e6 * [dict get $quantities input_gate [format %.2f [dict get $sizes input l]]]}]
-    set tail_node [expr {2.0 * [width $sizes input] * [drain_per_width $quantities n [dict get $sizes input nf]]
-        + [width $sizes tail] * [drain_per_width $quantities n [dict get $sizes tail nf]]}]
-    set refill [expr {$vdd * (2.0 * $gate * ($cm - $source) + ($tail_node + 2.0 * $gate) * $source)}]
+    set refill [expr {$vdd * (2.0 * $gate * ($cm - $source) + ([dict get $nodes tail] + 2.0 * $gate) * $source)}]
 
     return [dict create value [expr {$integration + $latch + $output + $clock + $overlap + $refill}] terms [dict create \
         integration $integration latch $latch output $output clock $clock overlap $overlap refill $refill]]
 }
 
+# Charge from VDD while the tail and the reset switches conduct together,
+# on the rising and the falling CLK edge alike. CLK ramps linearly, so the
+# time in the window is the edge times its share of the supply. The current
+# through the stack is the least of the tail's and the four resets'
+# saturation currents, each square in its overdrive, and the pair's current.
+proc ::compsize::strongarm::edge_overlap {quantities sizes clock_edge} {
+    set vdd [dict get $quantities vdd]
+    set threshold_n [lindex [dict get $quantities threshold_n] 1]
+    set threshold_p [pmos_threshold $quantities]
+    set low $threshold_n
+    set high [expr {$vdd - $threshold_p}]
+    if {$high <= $low} {
+        return 0.0
+    }
+    set tail [expr {[width $sizes tail] * 1e6 * [dict get $quantities on_n id]}]
+    set resets [expr {2.0 * ([width $sizes reset_integration] + [width $sizes reset_latch]) * 1e6 * [dict get $quantities on_p id]}]
+    set pair [expr {2.0 * [dict get [operating_point $quantities $sizes] value]}]
+    set steps 64
+    set charge 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set gate [expr {$low + ($k + 0.5) * ($high - $low) / $steps}]
+        set tail_current [expr {$tail * (($gate - $threshold_n) / ($vdd - $threshold_n)) ** 2}]
+        set reset_current [expr {$resets * (($vdd - $threshold_p - $gate) / ($vdd - $threshold_p)) ** 2}]
+        set charge [expr {$charge + min($tail_current, $reset_current, $pair) * ($high - $low) / $steps}]
+    }
+    return [expr {2.0 * $vdd * $clock_edge / $vdd * $charge}]
+}
+
 # Tail node voltage at the end of reset, where the pair's source sits one
 # threshold under the common mode
 proc ::compsize::strongarm::pair_source {quantities sizes cm} {
+    return [recall [list pair_source $sizes $cm] $quantities [list solve_pair_source $quantities $sizes $cm]]
+}
+
+proc ::compsize::strongarm::solve_pair_source {quantities sizes cm} {
     set table [dict get $quantities input [format %.2f [dict get $sizes input l]]]
     set low 0.0
     set high [lindex $table end-3]
@@ -396,29 +510,29 @@ proc ::compsize::strongarm::kickback {quantities sizes load} {
 # ==============================================================================
 
 namespace eval ::compsize::strongarm {
-    # Design points, the budgets that the sizing aims at
+    # Design points, the budgets that the sizing aims at, and the bound on
+    # the CLK pin capacitance
     variable design_point {
         decision_time  510e-12
         energy         207e-15
         offset_sigma   4.5e-3
         input_noise    0.47e-3
     }
+    variable clock_pin_limit 20e-15
 
-    # Delay shares of the clock buffer and the output inverter at ss_cold
-    variable clock_share  90e-12
+    # Delay share of the output inverter at ss_cold
     variable output_share 40e-12
 
-    # Candidate sizes in um. The tail stays at or under 4 um because it sets
-    # the ff_hot current, which the noise row must hold down. The input pair
-    # has at least four fingers, so that the cross-quad's gate contacts stay
-    # clear of the axis where INP and INN cross.
-    variable input_lengths {0.15 0.18 0.20 0.25 0.30}
-    variable input_widths  {4 6 8 10 12 14 16 20}
-    variable tail_widths   {2 3 4}
-    variable latch_widths  {1 1.5 2 3}
-    variable reset_integration_width 1.0
-    variable reset_latch_widths      {0.5 1.0}
-    variable finger_limit  2.0
+    # Candidate sizes in um. The input pair has at least four fingers, so
+    # that the cross-quad's gate contacts stay clear of the axis where INP
+    # and INN cross.
+    variable input_lengths             {0.15 0.18 0.20 0.25 0.30}
+    variable input_widths              {6 8 10 12 14 16}
+    variable tail_widths               {1.5 2 2.5 3 3.5 4}
+    variable latch_widths              {1 1.5 2 3}
+    variable reset_integration_widths  {0.5 1.0}
+    variable reset_latch_widths        {0.5 1.0}
+    variable finger_limit              2.0
 }
 
 # ------------------------------------------------------------------------------
@@ -441,26 +555,17 @@ proc ::compsize::strongarm::device {kit width length even {least 1}} {
 }
 
 # ------------------------------------------------------------------------------
-# Buffers
+# Output inverters
 # ------------------------------------------------------------------------------
 
-# The second clock inverter's PMOS drives the tail and reset gates within the
-# clock share at ss_cold, and the first inverter is a third of the second.
-# The output PMOS drives the 5 fF load within the output share.
-proc ::compsize::strongarm::buffers {kit quantities sizes load} {
-    variable clock_share
+# The output PMOS drives the 5 fF load within the output share at ss_cold,
+# and the NMOS is half as wide.
+proc ::compsize::strongarm::outputs {kit quantities sizes load} {
     variable output_share
     set slow [dict get $quantities ss_cold]
     set vdd [dict get $slow vdd]
     set length [dict get $kit min_length]
     set current_p [expr {[dict get $slow on_p id] * 1e6}]
-
-    # Starting sizes
-    foreach role {output_n output_p clock_first_n clock_first_p clock_second_n clock_second_p} {
-        dict set sizes $role [device $kit 1.0 $length 0]
-    }
-
-    # Output inverter
     set output_p 1.0
     for {set step 0} {$step < 8} {incr step} {
         dict set sizes output_p [device $kit $output_p $length 0]
@@ -470,21 +575,6 @@ proc ::compsize::strongarm::buffers {kit quantities sizes load} {
     }
     dict set sizes output_p [device $kit $output_p $length 0]
     dict set sizes output_n [device $kit [expr {$output_p / 2.0}] $length 0]
-
-    # Clock buffer, half of the share to each inverter
-    set second_p 2.0
-    for {set step 0} {$step < 8} {incr step} {
-        dict set sizes clock_second_p [device $kit $second_p $length 1]
-        dict set sizes clock_second_n [device $kit [expr {$second_p / 2.0}] $length 1]
-        dict set sizes clock_first_p [device $kit [expr {$second_p / 3.0}] $length 0]
-        dict set sizes clock_first_n [device $kit [expr {$second_p / 6.0}] $length 0]
-        set capacitance [dict get [capacitances $slow $sizes $load] clock_internal]
-        set second_p [expr {$capacitance * $vdd / ($current_p * $clock_share) * 1e6}]
-    }
-    dict set sizes clock_second_p [device $kit $second_p $length 1]
-    dict set sizes clock_second_n [device $kit [expr {$second_p / 2.0}] $length 1]
-    dict set sizes clock_first_p [device $kit [expr {$second_p / 3.0}] $length 0]
-    dict set sizes clock_first_n [device $kit [expr {$second_p / 6.0}] $length 0]
     return $sizes
 }
 
@@ -492,19 +582,36 @@ proc ::compsize::strongarm::buffers {kit quantities sizes load} {
 # Figures of one sizing
 # ------------------------------------------------------------------------------
 
-# Predicted figures with their terms: decision time, noise and offset at
-# every corner, energy at tt
+# Predicted figures with their terms: decision time, noise, offset and the
+# CLK pin at every corner, energy at tt. The noise is the model's times the
+# correction, with both among its terms.
 proc ::compsize::strongarm::figures {quantities sizes load {clock_edge 50e-12}} {
+    variable memory
+    set memory [dict create]
+    try {
+        return [figures_at_corners $quantities $sizes $load $clock_edge]
+    } finally {
+        unset memory
+    }
+}
+
+proc ::compsize::strongarm::figures_at_corners {quantities sizes load clock_edge} {
+    variable noise_correction
     set mismatch [dict get $quantities mismatch]
     set result [dict create]
     foreach corner {tt ss_cold ff_hot} {
         set corner_quantities [dict get $quantities $corner]
         dict set result $corner decision_time [decision_time $corner_quantities $sizes $load $clock_edge]
-        dict set result $corner input_noise [noise $corner_quantities $sizes $load]
+        set noise [noise $corner_quantities $sizes $load]
+        dict set noise terms model [dict get $noise value]
+        dict set noise terms correction $noise_correction
+        dict set noise value [expr {[dict get $noise value] * $noise_correction}]
+        dict set result $corner input_noise $noise
         dict set result $corner offset_sigma [offset $corner_quantities $mismatch $sizes $load]
         dict set result $corner energy [energy $corner_quantities $sizes $load $clock_edge]
         dict set result $corner kickback [kickback $corner_quantities $sizes $load]
         dict set result $corner integration [integration $corner_quantities $sizes $load]
+        dict set result $corner clock_pin [clock_pin $corner_quantities $sizes]
     }
     return $result
 }
@@ -512,7 +619,7 @@ proc ::compsize::strongarm::figures {quantities sizes load {clock_edge 50e-12}} 
 # Worst of each figure over the corners that the row names
 proc ::compsize::strongarm::worst {figures} {
     set result [dict create]
-    foreach row {decision_time input_noise offset_sigma kickback} {
+    foreach row {decision_time input_noise offset_sigma kickback clock_pin} {
         set worst -1.0
         foreach corner [dict keys $figures] {
             set value [dict get $figures $corner $row value]
@@ -531,74 +638,94 @@ proc ::compsize::strongarm::worst {figures} {
 # Search
 # ------------------------------------------------------------------------------
 
-# Every candidate pair, tail and latch is scored by the largest share of
-# the room between design point and limit that its predicted decision time,
-# energy or offset uses up, and the least wins. A share of 0 meets the design
-# point and a share of 1 sits on the limit, so no row is traded away for
-# another. Noise is predicted and reported but not yet sized for, because it
-# needs capacitance that the cell does not have yet.
+# Among the candidates whose predicted decision time, noise and offset meet
+# their design points and whose CLK pin stays within its bound, the least
+# energy at tt wins. When none meets them all, the candidate that uses up
+# the least of the room between design point and limit wins, scored as the
+# largest share over the rows, and the rows it misses are named.
 proc ::compsize::strongarm::size {kit quantities target} {
     variable design_point
+    variable clock_pin_limit
     variable input_lengths
     variable input_widths
     variable tail_widths
     variable latch_widths
-    variable reset_integration_width
+    variable reset_integration_widths
     variable reset_latch_widths
     set load [dict get $target load]
     set clock_edge [dict get $target clock_edge]
     set length [dict get $kit min_length]
     set best {}
-    set best_key {}
+    set best_energy {}
+    set fallback {}
+    set fallback_key {}
     set evaluated 0
     foreach input_length $input_lengths {
-        foreach input_width $input_widths {
-            foreach tail_width $tail_widths {
-                foreach latch_width $latch_widths {
-                  foreach reset_latch_width $reset_latch_widths {
-                    set sizes [dict create]
-                    dict set sizes input [device $kit $input_width $input_length 1 4]
-                    dict set sizes tail [device $kit $tail_width $length 1]
-                    dict set sizes latch_n [device $kit $latch_width $length 1]
-                    dict set sizes latch_p [device $kit $latch_width $length 1]
-                    dict set sizes reset_integration [device $kit $reset_integration_width $length 0]
-                    dict set sizes reset_latch [device $kit $reset_latch_width $length 0]
-                    set sizes [buffers $kit $quantities $sizes $load]
-                    set worst [worst [figures $quantities $sizes $load $clock_edge]]
-                    incr evaluated
-                    set key [score $worst $target]
-                    if {$best_key eq {} || [lindex $key 0] < [lindex $best_key 0]
-                        || ([lindex $key 0] == [lindex $best_key 0] && [lindex $key 1] < [lindex $best_key 1])} {
-                        set best_key $key
-                        set best [dict create sizes $sizes worst $worst]
-                    }
-                  }
+      foreach input_width $input_widths {
+        foreach tail_width $tail_widths {
+          foreach latch_width $latch_widths {
+            foreach reset_integration_width $reset_integration_widths {
+              foreach reset_latch_width $reset_latch_widths {
+                set sizes [dict create]
+                dict set sizes input [device $kit $input_width $input_length 1 4]
+                dict set sizes tail [device $kit $tail_width $length 1]
+                dict set sizes latch_n [device $kit $latch_width $length 1]
+                dict set sizes latch_p [device $kit $latch_width $length 1]
+                dict set sizes reset_integration [device $kit $reset_integration_width $length 0]
+                dict set sizes reset_latch [device $kit $reset_latch_width $length 0]
+                set sizes [outputs $kit $quantities $sizes $load]
+                set worst [worst [figures $quantities $sizes $load $clock_edge]]
+                incr evaluated
+                if {[dict get $worst clock_pin value] > $clock_pin_limit} {
+                    continue
                 }
+                set energy [dict get $worst energy value]
+                if {[llength [misses $worst {energy}]] == 0 && ($best_energy eq {} || $energy < $best_energy)} {
+                    set best_energy $energy
+                    set best [dict create sizes $sizes worst $worst]
+                }
+                set key [score $worst $target]
+                if {$fallback_key eq {} || [lindex $key 0] < [lindex $fallback_key 0]
+                    || ([lindex $key 0] == [lindex $fallback_key 0] && [lindex $key 1] < [lindex $fallback_key 1])} {
+                    set fallback_key $key
+                    set fallback [dict create sizes $sizes worst $worst]
+                }
+              }
             }
+          }
         }
+      }
     }
     if {$best eq {}} {
-        ::compsize::fail "no candidate sizing could be evaluated"
+        set best $fallback
     }
-    set misses {}
-    foreach {row aim} $design_point {
-        if {[dict get $best worst $row value] > $aim} {
-            lappend misses $row
-        }
+    if {$best eq {}} {
+        ::compsize::fail "no candidate sizing keeps the CLK pin within [format %.3g [expr {$clock_pin_limit * 1e15}]] fF"
     }
-    dict set best misses $misses
+    dict set best misses [misses [dict get $best worst]]
     dict set best evaluated $evaluated
     return $best
 }
 
+# Rows whose worst figure lies past its design point, but those left out
+proc ::compsize::strongarm::misses {worst {left_out {}}} {
+    variable design_point
+    set result {}
+    foreach {row aim} $design_point {
+        if {$row ni $left_out && [dict get $worst $row value] > $aim} {
+            lappend result $row
+        }
+    }
+    return $result
+}
+
 # Sort key of a candidate: the largest share of room used, then the sum of
-# the three shares
+# the shares
 proc ::compsize::strongarm::score {worst target} {
     variable design_point
     set largest 0.0
     set sum 0.0
-    foreach row {decision_time energy offset_sigma} {
-        set aim [dict get $design_point $row]
+    foreach {row aim} $design_point {
         set room [expr {[dict get $target $row] - $aim}]
         if {$room <= 0} {
             ::compsize::fail "the $row limit of the target lies at or under its design point"
@@ -651,10 +778,8 @@ namespace eval ::compsize::strongarm {
 # less the latch threshold, or at VSS where the two thresholds exceed VDD,
 # where the transient stands when the latch PMOS joins. At VDD less the
 # latch threshold alone both latch pairs conduct only nanoamperes, and
-# their noise there says nothing of regeneration. The reset case holds the
-# internal clock at VSS, because the clock buffer's noise would otherwise
-# reach the integration node through the reset switch's gate and the node
-# would not show the switch's kT/C alone.
+# their noise there says nothing of regeneration. The reset case holds CLK
+# at VSS, so that the reset switches conduct and the tail does not.
 proc ::compsize::strongarm::noise_cases {context} {
     variable hold_resistance
     dict with context {}
@@ -671,7 +796,7 @@ proc ::compsize::strongarm::noise_cases {context} {
             [list pin CLK $vdd] \
             [list pin integration_p $crossing] [list pin integration_n $crossing] \
             [list bridge latch_p latch_n $bridge]]] {latch_p latch_n} noise] \
-        reset [list [concat $common [list [list pin CLK 0] [list pin clock_internal 0]]] {integration_p} thermal]]
+        reset [list [concat $common [list [list pin CLK 0]]] {integration_p} thermal]]
 }
 
 # Role of a device in the noise runs: latch for the cross-coupled pairs,

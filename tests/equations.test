@@ -22,6 +22,8 @@ namespace path ::compsize::strongarm
 set quantities [::compsize::size::read_quantities [file join $cases quantities.tcl]]
 set sizes      [dict get [::compsize::sizes::read [file join $cases sizes.tcl]] size]
 set tt         [dict get $quantities tt]
+set ss_cold    [dict get $quantities ss_cold]
+set ff_hot     [dict get $quantities ff_hot]
 set mismatch   [dict get $quantities mismatch]
 set load       5e-15
 
@@ -29,12 +31,13 @@ set load       5e-15
 # Each node gets a different allowance, so that one added to the wrong node
 # moves that node by more than the 5 % tolerance.
 set ::compsize::strongarm::wiring {
-    integration     1e-15
-    latch           2e-15
-    clock_bar       3e-15
-    clock_internal  4e-15
-    output          5e-15
+    integration  1e-15
+    latch        2e-15
+    tail         3e-15
+    clock        4e-15
+    output       5e-15
 }
+set ::compsize::strongarm::noise_correction 1.0
 
 # Grids and minimum sizes for device and the search, in um
 # The finger grid is twice the drawing grid, so that a finger rounded to
@@ -236,39 +239,71 @@ test equations-4.1 {node capacitances with their wiring} -body {
     set nodes [capacitances $tt $sizes $load]
     # integration: 10 x 0.5 + 2 x 0.5 + 1 x 1.0 + 1 = 8 fF
     # latch: drains 2 x 0.5 + 2 x 0.6 + 1 x 1.0, gates 2 x 1 + 2 x 2 + 1 x 1 + 2 x 2, wiring 2 = 16.2 fF
-    # pin, without wiring: 1 x 1 + 2 x 2 = 5 fF
-    # clock_bar: drains 1 x 0.8 + 2 x 1.0, gates 2 x 1 + 4 x 2, wiring 3 = 15.8 fF
-    # clock_internal: drains 2 x 0.5 + 4 x 0.6, tail gate 2 x 1, reset gates 2 x 2 x (1 + 1),
-    #   overlap 2 x 0.1 x (2 x 1 + 1), wiring 4 = 1 + 2.4 + 2 + 8 + 0.6 + 4 = 18 fF
+    # tail: pair sources 2 x 10 x 0.5, tail drain 2 x 0.5, wiring 3 = 14 fF
+    # clock: the CLK pin of equations-4.3, 14.40 fF
     # output: 1 x 0.8 + 2 x 1.0 + 5 + 5 = 12.8 fF
     within \
-        integration    [dict get $nodes integration]    8.0e-15 \
-        latch          [dict get $nodes latch]          16.2e-15 \
-        pin            [dict get $nodes pin]            5.0e-15 \
-        clock_bar      [dict get $nodes clock_bar]      15.8e-15 \
-        clock_internal [dict get $nodes clock_internal] 18.0e-15 \
-        output         [dict get $nodes output]         12.8e-15
+        integration [dict get $nodes integration] 8.0e-15 \
+        latch       [dict get $nodes latch]       16.2e-15 \
+        tail        [dict get $nodes tail]        14.0e-15 \
+        clock       [dict get $nodes clock]       14.399e-15 \
+        output      [dict get $nodes output]      12.8e-15
 } -result {}
 
 test equations-4.2 {node capacitances without wiring are the device sums} -setup {
     set saved $::compsize::strongarm::wiring
     set ::compsize::strongarm::wiring {
-        integration     0.0
-        latch           0.0
-        clock_bar       0.0
-        clock_internal  0.0
-        output          0.0
+        integration  0.0
+        latch        0.0
+        tail         0.0
+        clock        0.0
+        output       0.0
     }
 } -body {
     set nodes [capacitances $tt $sizes $load]
     # The sums of equations-4.1 less their wiring
     within \
-        integration    [dict get $nodes integration]    7.0e-15 \
-        latch          [dict get $nodes latch]          14.2e-15 \
-        pin            [dict get $nodes pin]            5.0e-15 \
-        clock_bar      [dict get $nodes clock_bar]      12.8e-15 \
-        clock_internal [dict get $nodes clock_internal] 14.0e-15 \
-        output         [dict get $nodes output]         7.8e-15
+        integration [dict get $nodes integration] 7.0e-15 \
+        latch       [dict get $nodes latch]       14.2e-15 \
+        tail        [dict get $nodes tail]        11.0e-15 \
+        clock       [dict get $nodes clock]       10.399e-15 \
+        output      [dict get $nodes output]      7.8e-15
+} -cleanup {
+    set ::compsize::strongarm::wiring $saved
+} -result {}
+
+test equations-4.3 {CLK pin capacitance from the gates, their overlap and the wiring} -body {
+    set result [clock_pin $tt $sizes]
+    # gates: tail 2 x 1.0 + resets 2 x 2.0 x (1 + 1) = 10 fF
+    # overlap: PMOS threshold 0.5 V, so the other latch output dips by 0.5 / 1.8 = 0.2778 of the
+    #   supply, and the tail node falls from 0.32 V (equations-9.1):
+    #   0.1 x (2 x 1 + 1 x 1.2778) + 0.2 x 2 x 0.32 / 1.8 = 0.3278 + 0.0711 = 0.3989 fF
+    # total: 10 + 0.3989 + 4 = 14.399 fF
+    within \
+        gates   [dict get $result terms gates]   10.0e-15 \
+        overlap [dict get $result terms overlap] 0.3989e-15 \
+        wiring  [dict get $result terms wiring]  4.0e-15 \
+        total   [dict get $result value]         14.399e-15
+} -result {}
+
+test equations-4.4 {the wiring of a node is the greater of its two nets, in either order} -body {
+    set nets {integration_p 1.1e-15 integration_n 1.3e-15 latch_p 1.6e-15 latch_n 1.4e-15
+              tail 2.0e-15 CLK 3.0e-15 OUTP 0.7e-15 OUTN 0.9e-15}
+    set turned {integration_p 1.3e-15 integration_n 1.1e-15 latch_p 1.4e-15 latch_n 1.6e-15
+                tail 2.0e-15 CLK 3.0e-15 OUTP 0.9e-15 OUTN 0.7e-15}
+    list [node_wiring $nets] [node_wiring $turned]
+} -result [lrepeat 2 {integration 1.3e-15 latch 1.6e-15 tail 2.0e-15 clock 3.0e-15 output 0.9e-15}]
+
+test equations-4.5 {a net without wiring fails with a one-line error} -body {
+    refusal {node_wiring {integration_p 1e-15 integration_n 1e-15 latch_p 1e-15 latch_n 1e-15
+                          tail 2e-15 OUTP 1e-15 OUTN 1e-15}} CLK
+} -result {}
+
+test equations-4.6 {a node without an allowance fails with a one-line error} -setup {
+    set saved $::compsize::strongarm::wiring
+    set ::compsize::strongarm::wiring [dict remove $saved tail]
+} -body {
+    refusal {capacitances $tt $sizes $load} tail
 } -cleanup {
     set ::compsize::strongarm::wiring $saved
 } -result {}
@@ -343,24 +378,38 @@ test equations-7.2 {the handover gain of the offset is at least one} -body {
 
 test equations-8.1 {decision time and its terms} -body {
     set result [decision_time $tt $sizes $load]
-    # clock, first inverter: 15.8 fF x 1.8 V / 500 uA = 56.88 ps edge, 56.88 / 2 + 50 / 2 = 53.44 ps
-    # clock, second inverter: 18 fF x 1.8 V / 800 uA = 40.5 ps edge, 40.5 / 2 + 56.88 / 2 = 48.69 ps
-    # clock: 53.44 + 48.69 = 102.13 ps
+    # turn-on: 0.0986 ps, as in equations-8.2 with the tt drive of 500 uA/um
     # handover: (16.2 + 8) fF x 0.5 V / 40 uA = 302.5 ps
     # tau: 16.2 fF / (2 x 40 + 2 x 30) uS = 115.71 ps
     # regeneration: 115.71 ps x ln(1.8 V / (2 x 20 x 1 mV)) = 115.71 x 3.8067 = 440.5 ps
     # latch fall: 24.2 fF x 1.8 V / (4 x 40 uA) = 272.25 ps
     # output: 12.8 fF x 1.8 V / 400 uA / 2 + 2 x 272.25 / 2 = 28.8 + 272.25 = 301.05 ps
-    # total: 102.13 + 160 + 302.5 + 440.5 + 301.05 = 1306.2 ps
+    # total: 0.0986 + 160 + 302.5 + 440.5 + 301.05 = 1204.15 ps
     within \
-        clock        [dict get $result terms clock]        102.13e-12 \
+        clock        [dict get $result terms clock]        0.0986e-12 \
         integration  [dict get $result terms integration]  160e-12 \
         handover     [dict get $result terms handover]     302.5e-12 \
         tau          [dict get $result terms tau]          115.71e-12 \
         regeneration [dict get $result terms regeneration] 440.5e-12 \
         output       [dict get $result terms output]       301.05e-12 \
-        total        [dict get $result value]              1306.2e-12
+        total        [dict get $result value]              1204.15e-12
 } -result {}
+
+test equations-8.2 {tail turn-on after the 50 % point of the CLK edge} -body {
+    # ss_cold: the pair takes 2 x 40 uA, the tail gives 2 um x 300 uA = 600 uA at full gate,
+    #   so it carries the pair's current at 0.55 + (1.62 - 0.55) x sqrt(80 / 600) = 0.9407 V,
+    #   50 ps x (0.9407 / 1.62 - 0.5) = 4.034 ps
+    # A drive of 10 uA/um gives the tail 20 uA, less than the pair's, so the gate must reach VDD: 25 ps
+    # A 0.3 V threshold and a 100 um tail reach the pair's current at 0.3 + 1.32 x 0.0516 = 0.368 V,
+    #   before the 50 % point, which counts as no delay
+    set weak [dict replace $ss_cold on_n {id 10e-6 gm 20e-6 cgg 0.7e-15}]
+    set wide [dict replace $sizes tail {w 100 l 0.15 nf 2}]
+    set low [dict replace $ss_cold threshold_n {0.0 0.30 60e-6  0.6 0.45 48e-6  1.2 0.60 36e-6}]
+    list {*}[within \
+        slow   [turn_on $ss_cold $sizes 50e-12]  4.034e-12 \
+        weak   [turn_on $weak $sizes 50e-12]    25e-12] \
+        [turn_on $low $wide 50e-12]
+} -result 0.0
 
 # ------------------------------------------------------------------------------
 # Energy
@@ -371,21 +420,19 @@ test equations-9.1 {energy per comparison and its terms} -body {
     # integration nodes: 2 x 8 fF x 1.8^2 = 51.84 fJ
     # latch outputs: 16.2 fF x 1.8 V x (1.8 + 0.5) V = 67.07 fJ
     # output with its load: 12.8 fF x 1.8^2 = 41.47 fJ
-    # clock: (5 + 15.8 + 18) fF x 1.8^2 = 125.71 fJ
-    # overlap: clock_bar rises in 15.8 fF x 1.8 / 400 uA = 71.1 ps, clock_internal falls in
-    #   18 fF x 1.8 / 1 mA = 32.4 ps, window (1.8 - 0.5 - 0.55) / 1.8 = 0.4167,
-    #   1.8 V x (2 x 500 uA / 4) x 0.4167 x 32.4 ps = 6.075 fJ
+    # clock: the CLK pin's 14.399 fF x 1.8^2 = 46.65 fJ
+    # overlap: 1.924 fJ, as in equations-9.3
     # refill: 0.9 - V - (0.5 + 0.25 V) = 0 gives V = 0.32 V, gate 10 x 1 = 10 fF, tail node
-    #   2 x 10 x 0.5 + 2 x 0.5 = 11 fF, 1.8 x (2 x 10 x 0.58 + (11 + 20) x 0.32) fF V = 38.74 fJ
-    # total: 51.84 + 67.07 + 41.47 + 125.71 + 6.075 + 38.74 = 330.9 fJ
+    #   14 fF, 1.8 x (2 x 10 x 0.58 + (14 + 20) x 0.32) fF V = 40.46 fJ
+    # total: 51.84 + 67.07 + 41.47 + 46.65 + 1.924 + 40.46 = 249.41 fJ
     within \
         integration [dict get $result terms integration] 51.84e-15 \
         latch       [dict get $result terms latch]       67.07e-15 \
         output      [dict get $result terms output]      41.47e-15 \
-        clock       [dict get $result terms clock]       125.71e-15 \
-        overlap     [dict get $result terms overlap]     6.075e-15 \
-        refill      [dict get $result terms refill]      38.74e-15 \
-        total       [dict get $result value]             330.9e-15
+        clock       [dict get $result terms clock]       46.65e-15 \
+        overlap     [dict get $result terms overlap]     1.924e-15 \
+        refill      [dict get $result terms refill]      40.46e-15 \
+        total       [dict get $result value]             249.41e-15
 } -result {}
 
 test equations-9.2 {the reset overlap is zero when the thresholds fill the supply} -body {
@@ -393,6 +440,21 @@ test equations-9.2 {the reset overlap is zero when the thresholds fill the suppl
     set high [dict replace $tt threshold_p {0.2 1.40 0.0  1.2 1.30 60e-6  1.6 1.26 84e-6}]
     dict get [energy $high $sizes $load] terms overlap
 } -result 0.0
+
+test equations-9.3 {overlap charge of the tail and resets on both CLK edges} -body {
+    # tt: the window runs from 0.55 V to 1.8 - 0.5 = 1.3 V. The tail gives 1 mA x ((V - 0.55) / 1.25)^2,
+    #   the resets 800 uA x ((1.3 - V) / 1.3)^2, which cross at 0.8968 V under the pair's 80 uA:
+    #   640 x 0.3468^3 / 3 + 473.4 x 0.4032^3 / 3 = 8.897 + 10.344 = 19.24 uA V,
+    #   and each edge spends 50 ps / 1.8 V of it at 1.8 V, so 2 x 50 ps x 19.24 uA = 1.924 fJ
+    # ff_hot: the tail gives 1.4 mA and the resets 1.12 mA, and from 0.8918 V to 1.0845 V
+    #   both exceed the pair's 80 uA, which then sets the current:
+    #   684.6 x 0.3418^3 / 3 + 80 x 0.1926 + 511.3 x 0.3955^3 / 3 = 9.116 + 15.41 + 10.55 = 35.07 uA V,
+    #   2 x 50 ps x 35.07 uA = 3.507 fJ
+    within \
+        tt     [edge_overlap $tt $sizes 50e-12]     1.924e-15 \
+        ff_hot [edge_overlap $ff_hot $sizes 50e-12] 3.507e-15 \
+        faster [edge_overlap $tt $sizes 10e-12]     0.3848e-15
+} -result {}
 
 # ------------------------------------------------------------------------------
 # Kickback
@@ -454,14 +516,15 @@ test equations-12.1 {worst picks the greatest of each row over the corners} -bod
         input_noise    {0.50e-3  0.40e-3  0.60e-3}
         offset_sigma   {4.0e-3   4.2e-3   4.1e-3}
         kickback       {3e-3     2e-3     4e-3}
+        clock_pin      {10e-15   12e-15   11e-15}
         energy         {200e-15  180e-15  220e-15}
     }]
     set picked [worst $figures]
-    lmap row {decision_time input_noise offset_sigma kickback energy} {
+    lmap row {decision_time input_noise offset_sigma kickback clock_pin energy} {
         list $row [dict get $picked $row corner] [expr {double([dict get $picked $row value])}]
     }
 } -result {{decision_time ss_cold 5e-10} {input_noise ff_hot 0.0006} {offset_sigma ss_cold 0.0042}\
-    {kickback ff_hot 0.004} {energy tt 2e-13}}
+    {kickback ff_hot 0.004} {clock_pin ss_cold 1.2e-14} {energy tt 2e-13}}
 
 test equations-12.2 {worst picks tt when the first corner is the worst} -body {
     set figures [corner_figures {
@@ -469,13 +532,15 @@ test equations-12.2 {worst picks tt when the first corner is the worst} -body {
         input_noise    {0.70e-3  0.40e-3  0.60e-3}
         offset_sigma   {5.0e-3   4.2e-3   4.1e-3}
         kickback       {6e-3     2e-3     4e-3}
+        clock_pin      {13e-15   12e-15   11e-15}
         energy         {200e-15  180e-15  220e-15}
     }]
     set picked [worst $figures]
-    lmap row {decision_time input_noise offset_sigma kickback} {
+    lmap row {decision_time input_noise offset_sigma kickback clock_pin} {
         list $row [dict get $picked $row corner] [expr {double([dict get $picked $row value])}]
     }
-} -result {{decision_time tt 6e-10} {input_noise tt 0.0007} {offset_sigma tt 0.005} {kickback tt 0.006}}
+} -result {{decision_time tt 6e-10} {input_noise tt 0.0007} {offset_sigma tt 0.005} {kickback tt 0.006}\
+    {clock_pin tt 1.3e-14}}
 
 # ------------------------------------------------------------------------------
 # Score
@@ -500,7 +565,8 @@ proc key_text {key} {
 set limits [dict create \
     decision_time [expr {2 * [dict get $::compsize::strongarm::design_point decision_time]}] \
     energy        [expr {2 * [dict get $::compsize::strongarm::design_point energy]}] \
-    offset_sigma  [expr {2 * [dict get $::compsize::strongarm::design_point offset_sigma]}]]
+    offset_sigma  [expr {2 * [dict get $::compsize::strongarm::design_point offset_sigma]}] \
+    input_noise   [expr {2 * [dict get $::compsize::strongarm::design_point input_noise]}]]
 
 test equations-13.1 {score takes the largest share of room, whichever row has it} -body {
     # Excesses 0.2, 0.05, 0.1 and 0.1, 0.05, 0.2: largest 0.2, sum 0.35 either way
@@ -534,7 +600,7 @@ proc search {widths {lengths 0.15} {quantities {}}} {
     if {$quantities eq {}} {
         set quantities $::quantities
     }
-    set names {input_lengths input_widths tail_widths latch_widths reset_latch_widths}
+    set names {input_lengths input_widths tail_widths latch_widths reset_integration_widths reset_latch_widths}
     foreach name $names {
         set saved($name) [set ::compsize::strongarm::$name]
     }
@@ -542,6 +608,7 @@ proc search {widths {lengths 0.15} {quantities {}}} {
     set ::compsize::strongarm::input_widths       $widths
     set ::compsize::strongarm::tail_widths        {2}
     set ::compsize::strongarm::latch_widths       {2}
+    set ::compsize::strongarm::reset_integration_widths {1.0}
     set ::compsize::strongarm::reset_latch_widths {1.0}
     try {
         return [size $::kit $quantities [dict merge $::limits [dict create load $::load clock_edge 50e-12]]]
@@ -553,19 +620,23 @@ proc search {widths {lengths 0.15} {quantities {}}} {
 }
 
 # Figures made up for each input width, as multiples of the design points
-# of decision time, energy and offset, in place of the equations' figures
+# of decision time, energy, offset and noise and of the CLK pin's bound, in
+# place of the equations' figures. Noise and CLK pin are half their design
+# point and bound unless given.
 proc search_with {designed widths} {
     set ::designed $designed
     rename ::compsize::strongarm::figures ::compsize::strongarm::figures_of_equations
     proc ::compsize::strongarm::figures {quantities sizes load {clock_edge 50e-12}} {
-        lassign [dict get $::designed [format %g [dict get $sizes input w]]] decision energy offset
+        lassign [concat [dict get $::designed [format %g [dict get $sizes input w]]] 0.5 0.5] \
+            decision energy offset noise pin
         set point $::compsize::strongarm::design_point
         return [corner_figures [dict create \
             decision_time [lrepeat 3 [expr {$decision * [dict get $point decision_time]}]] \
             energy        [lrepeat 3 [expr {$energy * [dict get $point energy]}]] \
             offset_sigma  [lrepeat 3 [expr {$offset * [dict get $point offset_sigma]}]] \
-            input_noise   [lrepeat 3 [expr {0.5 * [dict get $point input_noise]}]] \
-            kickback      [lrepeat 3 1e-3]]]
+            input_noise   [lrepeat 3 [expr {$noise * [dict get $point input_noise]}]] \
+            kickback      [lrepeat 3 1e-3] \
+            clock_pin     [lrepeat 3 [expr {$pin * $::compsize::strongarm::clock_pin_limit}]]]]
     }
     try {
         set best [search $widths]
@@ -603,9 +674,9 @@ test equations-14.4 {the search on the equations' own figures picks the least sc
             tail              [device $kit 2 0.15 1] \
             latch_n           [device $kit 2 0.15 1] \
             latch_p           [device $kit 2 0.15 1] \
-            reset_integration [device $kit $::compsize::strongarm::reset_integration_width 0.15 0] \
+            reset_integration [device $kit 1.0 0.15 0] \
             reset_latch       [device $kit 1.0 0.15 0]]
-        set candidate [buffers $kit $quantities $candidate $load]
+        set candidate [outputs $kit $quantities $candidate $load]
         score [worst [figures $quantities $candidate $load]] $::limits
     }]
     set least [expr {[lindex $keys 0 0] < [lindex $keys 1 0] ? 6 : 12}]
@@ -614,6 +685,32 @@ test equations-14.4 {the search on the equations' own figures picks the least sc
         [expr {[format %g [dict get $second sizes input w]] == $least}]
 } -result {1 1 1}
 
+test equations-14.7 {among candidates that meet their design points the least energy wins} -body {
+    # Both meet decision time, offset and noise; 12 um draws 1.1 of the energy design point, 6 um 1.2
+    set designed {6 {1.0 1.2 1.0} 12 {0.9 1.1 0.9}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{12 energy} {12 energy}}
+
+test equations-14.8 {a candidate that meets its design points wins over a more frugal one that does not} -body {
+    set designed {6 {1.0 0.9 1.0} 12 {1.1 0.8 1.0}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{6 {}} {6 {}}}
+
+test equations-14.9 {a candidate whose noise misses its design point is not taken for its energy} -body {
+    set designed {6 {1.0 0.8 1.0 1.1} 12 {1.0 0.9 1.0 0.9}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{12 {}} {12 {}}}
+
+test equations-14.10 {a CLK pin over its bound rules a candidate out} -body {
+    # 6 um would win on energy, but its CLK pin is 1 % over 20 fF
+    set designed {6 {1.0 0.8 1.0 0.5 1.01} 12 {1.0 0.9 1.0 0.5 0.99}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{12 {}} {12 {}}}
+
+test equations-14.11 {the search fails when every candidate's CLK pin is over its bound} -body {
+    refusal {search_with {6 {1.0 0.8 1.0 0.5 1.01} 12 {1.0 0.9 1.0 0.5 1.02}} {6 12}} {CLK 20}
+} -result {}
+
 test equations-14.5 {the search names a quantity missing at one corner} -body {
     set lacking [dict replace $quantities ff_hot [dict remove [dict get $quantities ff_hot] gamma]]
     refusal {search {6 12} 0.15 $lacking} gamma
@@ -621,6 +718,59 @@ test equations-14.5 {the search names a quantity missing at one corner} -body {
 
 test equations-14.6 {the search fails when one candidate length has no device data} -body {
     refusal {search {6 12} {0.15 0.30}} {0.30}
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Wiring allowance and noise correction
+# ------------------------------------------------------------------------------
+
+# Runs the size step's reading of a design folder and returns its notes,
+# the wiring and the correction that it set, restoring both afterwards
+proc allowances_of {folder} {
+    set wiring $::compsize::strongarm::wiring
+    set correction $::compsize::strongarm::noise_correction
+    try {
+        set notes [::compsize::size::allowances strongarm [file join $::cases $folder]]
+        return [list [llength $notes] $notes $::compsize::strongarm::wiring $::compsize::strongarm::noise_correction]
+    } finally {
+        set ::compsize::strongarm::wiring $wiring
+        set ::compsize::strongarm::noise_correction $correction
+    }
+}
+
+test equations-15.1 {without wiring and corrections the budget stands in and the model is uncorrected} -body {
+    lassign [allowances_of nothing] count notes wiring correction
+    list $count [string match "*no extracted wiring*budget stands in*" [lindex $notes 0]] \
+        [string match "*no corrections*uncorrected*" [lindex $notes 1]] $wiring $correction
+} -result {2 1 1 {integration 1.5e-15 latch 1.5e-15 tail 2.0e-15 clock 3.0e-15 output 1.0e-15} 1.0}
+
+test equations-15.2 {the extracted wiring and the noise correction of the design folder are read} -body {
+    lassign [allowances_of design] count notes wiring correction
+    list $count [string match "*scaled by 0.69*" [lindex $notes 0]] \
+        [dict map {node value} $wiring {format %.2f [expr {$value * 1e15}]}] $correction
+} -result {1 1 {integration 1.20 latch 1.40 tail 1.80 clock 2.60 output 0.70} 0.69}
+
+test equations-15.3 {corrections without a noise entry leave the model uncorrected} -body {
+    lassign [allowances_of without_noise] count notes wiring correction
+    list [string match "*no noise correction*uncorrected*" [lindex $notes end]] $correction
+} -result {1 1.0}
+
+test equations-15.4 {a noise correction that is no number fails} -body {
+    refusal {allowances_of garbled} {noise number}
+} -result {}
+
+test equations-15.5 {the figures scale the model's noise by the correction} -setup {
+    set saved $::compsize::strongarm::noise_correction
+    set ::compsize::strongarm::noise_correction 0.5
+} -body {
+    set noise [dict get [figures $quantities $sizes $load] tt input_noise]
+    # 331.7 uV of equations-6.1 halved
+    within \
+        model      [dict get $noise terms model]      331.7e-6 \
+        correction [dict get $noise terms correction] 0.5 \
+        corrected  [dict get $noise value]            165.85e-6
+} -cleanup {
+    set ::compsize::strongarm::noise_correction $saved
 } -result {}
 
 cleanupTests

@@ -29,21 +29,17 @@ set cell  [dict get $sizes cell]
 # Connectivity of the StrongARM
 #   device                 role               type  drain           gate            source          body
 set expected {
-    Mclock_first_n         clock_first_n      nmos  clock_bar       CLK             VSS             VSS
-    Mclock_first_p         clock_first_p      pmos  clock_bar       CLK             VDD             VDD
-    Mclock_second_n        clock_second_n     nmos  clock_internal  clock_bar       VSS             VSS
-    Mclock_second_p        clock_second_p     pmos  clock_internal  clock_bar       VDD             VDD
-    Mtail                  tail               nmos  tail            clock_internal  VSS             VSS
+    Mtail                  tail               nmos  tail            CLK             VSS             VSS
     Minput_p               input              nmos  integration_p   INP             tail            VSS
     Minput_n               input              nmos  integration_n   INN             tail            VSS
     Mlatch_n_p             latch_n            nmos  latch_p         latch_n         integration_p   VSS
     Mlatch_n_n             latch_n            nmos  latch_n         latch_p         integration_n   VSS
     Mlatch_p_p             latch_p            pmos  latch_p         latch_n         VDD             VDD
     Mlatch_p_n             latch_p            pmos  latch_n         latch_p         VDD             VDD
-    Mreset_integration_p   reset_integration  pmos  integration_p   clock_internal  VDD             VDD
-    Mreset_integration_n   reset_integration  pmos  integration_n   clock_internal  VDD             VDD
-    Mreset_latch_p         reset_latch        pmos  latch_p         clock_internal  VDD             VDD
-    Mreset_latch_n         reset_latch        pmos  latch_n         clock_internal  VDD             VDD
+    Mreset_integration_p   reset_integration  pmos  integration_p   CLK             VDD             VDD
+    Mreset_integration_n   reset_integration  pmos  integration_n   CLK             VDD             VDD
+    Mreset_latch_p         reset_latch        pmos  latch_p         CLK             VDD             VDD
+    Mreset_latch_n         reset_latch        pmos  latch_n         CLK             VDD             VDD
     Moutput_n_p            output_n           nmos  OUTP            latch_p         VSS             VSS
     Moutput_p_p            output_p           pmos  OUTP            latch_p         VDD             VDD
     Moutput_n_n            output_n           nmos  OUTN            latch_n         VSS             VSS

@@ -328,7 +328,9 @@ proc ::compsize::benches::delay {context} {
 
 # The CLK pin drives gates only, so its net charge over a cycle is zero. A
 # clock driver takes the charge of each rising edge from its supply, so only
-# the current into the pin is counted, at the clock's high level.
+# the current into the pin is counted, at the clock's high level. The clock's
+# share and the pin capacitance that this charge stands for are printed
+# beside the total.
 proc ::compsize::benches::energy {context} {
     set timing [dict get $context timing]
     set period [dict get $timing period]
@@ -355,9 +357,13 @@ proc ::compsize::benches::energy {context} {
         "meas tran clock_charge integ clock_delivered $window" \
         "let clock_high = vecmax(v(clk))" \
         "" \
-        "* Figure" \
+        "* Figures" \
         "let energy_fj = 1e15 * (supply_energy + clock_high * clock_charge) / $cycles" \
+        "let clock_energy_fj = 1e15 * clock_high * clock_charge / $cycles" \
+        "let clock_pin_ff = 1e15 * clock_charge / ($cycles * clock_high)" \
         "print energy_fj" \
+        "print clock_energy_fj" \
+        "print clock_pin_ff" \
         ".endc"]
 
     return [deck [list \

@@ -75,6 +75,7 @@ proc ::compsize::size::rows {} {
         offset_sigma   offset_sigma   {tt ss_cold ff_hot}  mV  1e3
         input_noise    input_noise    {tt ss_cold ff_hot}  mV  1e3
         kickback       kickback       {tt ss_cold ff_hot}  mV  1e3
+        clock_pin      clock_pin      {tt ss_cold ff_hot}  fF  1e15
     }
 }
 
@@ -102,7 +103,7 @@ proc ::compsize::size::predictions_text {cell figures schematic} {
 # Step
 # ------------------------------------------------------------------------------
 
-proc ::compsize::size::run {target_path kits_folder intent_folder quantities_path output} {
+proc ::compsize::size::run {target_path kits_folder intent_folder quantities_path output {design_folder {}}} {
     set target [::compsize::target::read $target_path $kits_folder]
     set kit [::compsize::kit::load $kits_folder [dict get $target kit]]
     set topology [dict get $target topology]
@@ -112,6 +113,10 @@ proc ::compsize::size::run {target_path kits_folder intent_folder quantities_pat
     }
     uplevel #0 [list source $intent]
     set quantities [read_quantities $quantities_path]
+    if {$design_folder eq {}} {
+        set design_folder [file join [file dirname $intent_folder] design [dict get $target cell]]
+    }
+    set notes [allowances $topology $design_folder]
 
     # Search
     set best [::compsize::${topology}::size $kit $quantities $target]
@@ -127,6 +132,9 @@ proc ::compsize::size::run {target_path kits_folder intent_folder quantities_pat
 
     # Report
     puts "[dict get $target cell]: [dict get $best evaluated] candidates evaluated"
+    foreach note $notes {
+        puts "  $note"
+    }
     foreach {row key corners unit scale} [rows] {
         set words {}
         foreach corner $corners {
@@ -139,4 +147,44 @@ proc ::compsize::size::run {target_path kits_folder intent_folder quantities_pat
         puts "  design points not met by the prediction: [join [dict get $best misses] {, }]"
     }
     return $output
+}
+
+# ------------------------------------------------------------------------------
+# Wiring and corrections
+# ------------------------------------------------------------------------------
+
+# Sets the intent's wiring allowance and noise correction from the cell's
+# committed files, and returns a note for each file that is missing. Without
+# wiring.tcl the wiring budget stands in, and without a noise correction
+# the model is used as it stands.
+proc ::compsize::size::allowances {topology design_folder} {
+    set notes {}
+    set budget [set ::compsize::${topology}::wiring_budget]
+    set path [file join $design_folder wiring.tcl]
+    if {[file exists $path]} {
+        set nets [::compsize::wiring::read $path [dict keys $budget]]
+    } else {
+        set nets $budget
+        lappend notes "no extracted wiring in $path, so the wiring budget stands in"
+    }
+    set ::compsize::${topology}::wiring [::compsize::${topology}::node_wiring $nets]
+
+    set path [file join $design_folder corrections.tcl]
+    set ::compsize::${topology}::noise_correction 1.0
+    if {![file exists $path]} {
+        lappend notes "no corrections in $path, so the noise model stands uncorrected"
+        return $notes
+    }
+    set values [::compsize::read_values $path]
+    if {![dict exists $values correction(noise)]} {
+        lappend notes "no noise correction in $path, so the noise model stands uncorrected"
+        return $notes
+    }
+    set factor [dict get $values correction(noise)]
+    if {![string is double -strict $factor] || $factor <= 0} {
+        ::compsize::fail "$path: correction(noise) must be a number above zero"
+    }
+    set ::compsize::${topology}::noise_correction $factor
+    lappend notes "noise model scaled by $factor from $path"
+    return $notes
 }

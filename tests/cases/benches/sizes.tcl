@@ -13,9 +13,5 @@ set size(latch_n)           {w 2.00  l 0.15  nf 2}
 set size(latch_p)           {w 2.00  l 0.15  nf 2}
 set size(reset_integration) {w 1.00  l 0.15  nf 1}
 set size(reset_latch)       {w 1.00  l 0.15  nf 1}
-set size(clock_first_n)     {w 1.00  l 0.15  nf 1}
-set size(clock_first_p)     {w 2.00  l 0.15  nf 1}
-set size(clock_second_n)    {w 2.00  l 0.15  nf 2}
-set size(clock_second_p)    {w 4.00  l 0.15  nf 2}
 set size(output_n)          {w 0.50  l 0.15  nf 1}
 set size(output_p)          {w 1.00  l 0.15  nf 1}

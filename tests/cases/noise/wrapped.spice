@@ -11,14 +11,8 @@ X0 drain gate source source sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2
 .ends
 
 .subckt strongarm_sky130 INP INN CLK OUTP OUTN VDD VSS
-X0 clock_bar CLK VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2378 pd=2.22 as=0.2378 ps=2.22 w=0.82 l=0.15
-X1 VSS CLK clock_bar VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
-X2 clock_internal clock_bar VDD VDD sky130_fd_pr__pfet_01v8 ad=0.20295 pd=1.56 as=0.3813 ps=3.08 w=1.23 l=0.15
-X3 VDD clock_bar clock_internal VDD sky130_fd_pr__pfet_01v8 ad=0.3813 pd=3.08 as=0.20295 ps=1.56 w=1.23 l=0.15
-X4 clock_internal clock_bar VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1023 pd=0.95 as=0.1922 ps=1.86 w=0.62 l=0.15
-X5 VSS clock_bar clock_internal VSS sky130_fd_pr__nfet_01v8 ad=0.1922 pd=1.86 as=0.1023 ps=0.95 w=0.62 l=0.15
-X6 tail clock_internal VSS VSS sky130_fd_pr__nfet_01v8 ad=0.62 pd=4.62 as=0.33 ps=2.33 w=2 l=0.15
-X7 VSS clock_internal tail VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l=0.15
+X6 tail CLK VSS VSS sky130_fd_pr__nfet_01v8 ad=0.62 pd=4.62 as=0.33 ps=2.33 w=2 l=0.15
+X7 VSS CLK tail VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l=0.15
 X8 integration_p INP tail VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.62 ps=4.62 w=2 l=0.15
 X9 tail INP integration_p VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
 X10 integration_p INP tail VSS sky130_fd_pr__nfet_01v8 ad=0.33 pd=2.33 as=0.33 ps=2.33 w=2 l=0.15
@@ -43,10 +37,10 @@ X28 latch_p latch_n VDD VDD sky130_fd_pr__pfet_01v8 ad=0.165 pd=1.33 as=0.31 ps=
 X29 VDD latch_n latch_p VDD sky130_fd_pr__pfet_01v8 ad=0.31 pd=2.62 as=0.165 ps=1.33 w=1 l=0.15
 X30 latch_n latch_p VDD VDD sky130_fd_pr__pfet_01v8 ad=0.165 pd=1.33 as=0.31 ps=2.62 w=1 l=0.15
 X31 VDD latch_p latch_n VDD sky130_fd_pr__pfet_01v8 ad=0.31 pd=2.62 as=0.165 ps=1.33 w=1 l=0.15
-Xwrap integration_p clock_internal VDD reset_wrapper
-X33 VDD clock_internal integration_n VDD sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
-X34 latch_p clock_internal VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
-X35 VDD clock_internal latch_n VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
+Xwrap integration_p CLK VDD reset_wrapper
+X33 VDD CLK integration_n VDD sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
+X34 latch_p CLK VDD VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
+X35 VDD CLK latch_n VDD sky130_fd_pr__pfet_01v8 ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=0.15
 X36 OUTP latch_p VDD VDD sky130_fd_pr__pfet_01v8 ad=0.406 pd=3.38 as=0.406 ps=3.38 w=1.4 l=0.15
 X37 VSS latch_p OUTP VSS sky130_fd_pr__nfet_01v8 ad=0.203 pd=1.98 as=0.203 ps=1.98 w=0.7 l=0.15
 X38 OUTN latch_n VDD VDD sky130_fd_pr__pfet_01v8 ad=0.406 pd=3.38 as=0.406 ps=3.38 w=1.4 l=0.15
@@ -54,7 +48,6 @@ X39 OUTN latch_n VSS VSS sky130_fd_pr__nfet_01v8 ad=0.203 pd=1.98 as=0.203 ps=1.
 X40 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.15
 X41 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0 ps=0 w=2 l=0.15
 Cw0 CLK VSS 4.7e-16
-Cw1 CLK clock_internal 7.3e-17
 Cw2 INN INP 5.9e-16
 Cw3 INP VSS 2.0e-15
 Cw4 INN VSS 2.0e-15
@@ -63,7 +56,7 @@ Cw6 integration_n VSS 1.4e-15
 Cw7 latch_p VSS 1.2e-15
 Cw8 latch_n VSS 1.2e-15
 Cw9 tail VSS 2.0e-15
-Cw10 clock_internal VSS 3.0e-15
+Cw10 CLK VSS 3.0e-15
 Cw11 OUTP VSS 4.0e-16
 Cw12 OUTN VSS 4.0e-16
 .ends
