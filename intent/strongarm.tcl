@@ -29,11 +29,11 @@ namespace eval ::compsize::strongarm {
         output       {OUTP OUTN}
     }
 
-    # Wiring allowance in F of each node, and the factor that scales the
-    # noise model to the noise bench. The size step sets both from the
-    # cell's committed files.
-    variable wiring           {}
-    variable noise_correction 1.0
+    # Wiring allowance in F of each node, and the factors that scale the
+    # equations to the benches. The size step sets both from the cell's
+    # committed files.
+    variable wiring      {}
+    variable corrections {decision_time 1.0 energy 1.0 input_noise 1.0}
 }
 
 # ------------------------------------------------------------------------------
@@ -523,11 +523,9 @@ namespace eval ::compsize::strongarm {
     # Delay share of the output inverter at ss_cold
     variable output_share 40e-12
 
-    # Candidate sizes in um. The input pair has at least four fingers, so
-    # that the cross-quad's gate contacts stay clear of the axis where INP
-    # and INN cross.
+    # Candidate sizes in um
     variable input_lengths             {0.15 0.18 0.20 0.25 0.30}
-    variable input_widths              {6 8 10 12 14 16}
+    variable input_widths              {6 8 10 12 14 16 20}
     variable tail_widths               {1.5 2 2.5 3 3.5 4}
     variable latch_widths              {1 1.5 2 3}
     variable reset_integration_widths  {0.5 1.0}
@@ -552,6 +550,17 @@ proc ::compsize::strongarm::device {kit width length even {least 1}} {
     set finger [expr {max(double($width) / $count, [dict get $kit min_finger])}]
     set finger [expr {ceil($finger / $grid - 1e-6) * $grid}]
     return [dict create w [expr {$finger * $count}] l $length nf $count]
+}
+
+# The input pair's finger count is a multiple of four, so that each of the
+# cross-quad's four segments has an even count and ends on the tail node at
+# both sides.
+proc ::compsize::strongarm::pair {kit width length} {
+    set entry [device $kit $width $length 1 4]
+    while {[dict get $entry nf] % 4 != 0} {
+        set entry [device $kit $width $length 1 [expr {[dict get $entry nf] + 2}]]
+    }
+    return $entry
 }
 
 # ------------------------------------------------------------------------------
@@ -583,8 +592,8 @@ proc ::compsize::strongarm::outputs {kit quantities sizes load} {
 # ------------------------------------------------------------------------------
 
 # Predicted figures with their terms: decision time, noise, offset and the
-# CLK pin at every corner, energy at tt. The noise is the model's times the
-# correction, with both among its terms.
+# CLK pin at every corner, energy at tt. Decision time, energy and noise are
+# the model's times their correction, with both among the terms.
 proc ::compsize::strongarm::figures {quantities sizes load {clock_edge 50e-12}} {
     variable memory
     set memory [dict create]
@@ -596,22 +605,25 @@ proc ::compsize::strongarm::figures {quantities sizes load {clock_edge 50e-12}} 
 }
 
 proc ::compsize::strongarm::figures_at_corners {quantities sizes load clock_edge} {
-    variable noise_correction
+    variable corrections
     set mismatch [dict get $quantities mismatch]
     set result [dict create]
     foreach corner {tt ss_cold ff_hot} {
         set corner_quantities [dict get $quantities $corner]
         dict set result $corner decision_time [decision_time $corner_quantities $sizes $load $clock_edge]
-        set noise [noise $corner_quantities $sizes $load]
-        dict set noise terms model [dict get $noise value]
-        dict set noise terms correction $noise_correction
-        dict set noise value [expr {[dict get $noise value] * $noise_correction}]
-        dict set result $corner input_noise $noise
+        dict set result $corner input_noise [noise $corner_quantities $sizes $load]
         dict set result $corner offset_sigma [offset $corner_quantities $mismatch $sizes $load]
         dict set result $corner energy [energy $corner_quantities $sizes $load $clock_edge]
         dict set result $corner kickback [kickback $corner_quantities $sizes $load]
         dict set result $corner integration [integration $corner_quantities $sizes $load]
         dict set result $corner clock_pin [clock_pin $corner_quantities $sizes]
+        dict for {row factor} $corrections {
+            set figure [dict get $result $corner $row]
+            dict set figure terms model [dict get $figure value]
+            dict set figure terms correction $factor
+            dict set figure value [expr {[dict get $figure value] * $factor}]
+            dict set result $corner $row $figure
+        }
     }
     return $result
 }
@@ -667,7 +679,7 @@ proc ::compsize::strongarm::size {kit quantities target} {
             foreach reset_integration_width $reset_integration_widths {
               foreach reset_latch_width $reset_latch_widths {
                 set sizes [dict create]
-                dict set sizes input [device $kit $input_width $input_length 1 4]
+                dict set sizes input [pair $kit $input_width $input_length]
                 dict set sizes tail [device $kit $tail_width $length 1]
                 dict set sizes latch_n [device $kit $latch_width $length 1]
                 dict set sizes latch_p [device $kit $latch_width $length 1]
@@ -737,10 +749,13 @@ proc ::compsize::strongarm::score {worst target} {
     return [list $largest $sum]
 }
 
-# Decision time at ss_cold with the tail width halved
+# Decision time at ss_cold with the tail width halved, corrected as the
+# figures are
 proc ::compsize::strongarm::half_tail {kit quantities sizes load {clock_edge 50e-12}} {
+    variable corrections
     dict set sizes tail w [expr {[dict get $sizes tail w] / 2.0}]
-    return [dict get [decision_time [dict get $quantities ss_cold] $sizes $load $clock_edge] value]
+    set model [dict get [decision_time [dict get $quantities ss_cold] $sizes $load $clock_edge] value]
+    return [expr {$model * [dict get $corrections decision_time]}]
 }
 
 # Figures of the schematic, whose nodes have no wiring

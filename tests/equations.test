@@ -37,7 +37,7 @@ set ::compsize::strongarm::wiring {
     clock        4e-15
     output       5e-15
 }
-set ::compsize::strongarm::noise_correction 1.0
+set ::compsize::strongarm::corrections {decision_time 1.0 energy 1.0 input_noise 1.0}
 
 # Grids and minimum sizes for device and the search, in um
 # The finger grid is twice the drawing grid, so that a finger rounded to
@@ -189,6 +189,16 @@ test equations-2.7 {device rounds an odd least count up to even where even is as
     # 5.0 um with odd counts allowed keeps three fingers of 1.6667 um, 1.67 um on the grid
     list [snapped 1.0 1 3] [snapped 5.0 1 3] [snapped 5.0 0 3]
 } -result {{1.680 4 1} {5.000 4 1} {5.010 3 1}}
+
+test equations-2.8 {the input pair takes a multiple of four fingers} -body {
+    # 6 um fits four fingers of 1.5 um, and 16 um eight of 2 um
+    # 10 um would take six fingers, so it takes eight of 1.25 um
+    # 20 um would take ten, so it takes twelve of 1.6667 um, 1.67 um on the grid, 20.04 um in all
+    lmap width {6 16 10 20} {
+        set entry [pair $kit $width 0.15]
+        list [format %.3f [dict get $entry w]] [dict get $entry nf]
+    }
+} -result {{6.000 4} {16.000 8} {10.000 8} {20.040 12}}
 
 # ------------------------------------------------------------------------------
 # Operating point and thresholds
@@ -670,7 +680,7 @@ test equations-14.4 {the search on the equations' own figures picks the least sc
     set second [search {12 6}]
     set keys [lmap width {6 12} {
         set candidate [dict create \
-            input             [device $kit $width 0.15 1 4] \
+            input             [pair $kit $width 0.15] \
             tail              [device $kit 2 0.15 1] \
             latch_n           [device $kit 2 0.15 1] \
             latch_p           [device $kit 2 0.15 1] \
@@ -725,52 +735,59 @@ test equations-14.6 {the search fails when one candidate length has no device da
 # ------------------------------------------------------------------------------
 
 # Runs the size step's reading of a design folder and returns its notes,
-# the wiring and the correction that it set, restoring both afterwards
+# the wiring and the corrections that it set, restoring both afterwards
 proc allowances_of {folder} {
     set wiring $::compsize::strongarm::wiring
-    set correction $::compsize::strongarm::noise_correction
+    set corrections $::compsize::strongarm::corrections
     try {
         set notes [::compsize::size::allowances strongarm [file join $::cases $folder]]
-        return [list [llength $notes] $notes $::compsize::strongarm::wiring $::compsize::strongarm::noise_correction]
+        return [list [llength $notes] $notes $::compsize::strongarm::wiring $::compsize::strongarm::corrections]
     } finally {
         set ::compsize::strongarm::wiring $wiring
-        set ::compsize::strongarm::noise_correction $correction
+        set ::compsize::strongarm::corrections $corrections
     }
 }
 
-test equations-15.1 {without wiring and corrections the budget stands in and the model is uncorrected} -body {
-    lassign [allowances_of nothing] count notes wiring correction
+test equations-15.1 {without wiring and corrections the budget stands in and the equations are uncorrected} -body {
+    lassign [allowances_of nothing] count notes wiring corrections
     list $count [string match "*no extracted wiring*budget stands in*" [lindex $notes 0]] \
-        [string match "*no corrections*uncorrected*" [lindex $notes 1]] $wiring $correction
-} -result {2 1 1 {integration 1.5e-15 latch 1.5e-15 tail 2.0e-15 clock 3.0e-15 output 1.0e-15} 1.0}
+        [string match "*no corrections*uncorrected*" [lindex $notes 1]] $wiring $corrections
+} -result {2 1 1 {integration 1.5e-15 latch 1.5e-15 tail 2.0e-15 clock 3.0e-15 output 1.0e-15}\
+    {decision_time 1.0 energy 1.0 input_noise 1.0}}
 
-test equations-15.2 {the extracted wiring and the noise correction of the design folder are read} -body {
-    lassign [allowances_of design] count notes wiring correction
-    list $count [string match "*scaled by 0.69*" [lindex $notes 0]] \
-        [dict map {node value} $wiring {format %.2f [expr {$value * 1e15}]}] $correction
-} -result {1 1 {integration 1.20 latch 1.40 tail 1.80 clock 2.60 output 0.70} 0.69}
+test equations-15.2 {the extracted wiring and the corrections of the design folder are read} -body {
+    lassign [allowances_of design] count notes wiring corrections
+    list $count [string match "*input_noise*scaled by 0.69*" [lindex $notes 2]] \
+        [dict map {node value} $wiring {format %.2f [expr {$value * 1e15}]}] $corrections
+} -result {3 1 {integration 1.20 latch 1.40 tail 1.80 clock 2.60 output 0.70}\
+    {decision_time 0.88 energy 1.04 input_noise 0.69}}
 
-test equations-15.3 {corrections without a noise entry leave the model uncorrected} -body {
-    lassign [allowances_of without_noise] count notes wiring correction
-    list [string match "*no noise correction*uncorrected*" [lindex $notes end]] $correction
-} -result {1 1.0}
+test equations-15.3 {a figure without its correction stands uncorrected} -body {
+    lassign [allowances_of decision_only] count notes wiring corrections
+    list [string match "*no correction of energy, input_noise*uncorrected*" [lindex $notes end]] $corrections
+} -result {1 {decision_time 0.9 energy 1.0 input_noise 1.0}}
 
-test equations-15.4 {a noise correction that is no number fails} -body {
-    refusal {allowances_of garbled} {noise number}
+test equations-15.4 {a correction that is no number fails} -body {
+    refusal {allowances_of garbled} {input_noise number}
 } -result {}
 
-test equations-15.5 {the figures scale the model's noise by the correction} -setup {
-    set saved $::compsize::strongarm::noise_correction
-    set ::compsize::strongarm::noise_correction 0.5
+test equations-15.5 {the figures scale decision time, energy and noise by their corrections} -setup {
+    set saved $::compsize::strongarm::corrections
+    set ::compsize::strongarm::corrections {decision_time 0.9 energy 1.1 input_noise 0.5}
 } -body {
-    set noise [dict get [figures $quantities $sizes $load] tt input_noise]
-    # 331.7 uV of equations-6.1 halved
+    set tt_figures [dict get [figures $quantities $sizes $load] tt]
+    # 1204.15 ps of equations-8.1 times 0.9, 249.41 fJ of equations-9.1 times 1.1,
+    # 331.7 uV of equations-6.1 halved; offset stands uncorrected
     within \
-        model      [dict get $noise terms model]      331.7e-6 \
-        correction [dict get $noise terms correction] 0.5 \
-        corrected  [dict get $noise value]            165.85e-6
+        decision_model [dict get $tt_figures decision_time terms model] 1204.15e-12 \
+        decision       [dict get $tt_figures decision_time value]       1083.7e-12 \
+        energy         [dict get $tt_figures energy value]              274.35e-15 \
+        noise_model    [dict get $tt_figures input_noise terms model]   331.7e-6 \
+        correction     [dict get $tt_figures input_noise terms correction] 0.5 \
+        noise          [dict get $tt_figures input_noise value]         165.85e-6 \
+        offset         [dict get $tt_figures offset_sigma value]        4.124e-3
 } -cleanup {
-    set ::compsize::strongarm::noise_correction $saved
+    set ::compsize::strongarm::corrections $saved
 } -result {}
 
 cleanupTests

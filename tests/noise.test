@@ -105,7 +105,7 @@ test noise-1.1 {the schematic netlist gives every kit MOSFET with its type} -bod
     set types [lmap device [dict get $cell devices] { dict get $device type }]
     list [llength $types] [llength [lsearch -all $types n]] [llength [lsearch -all $types p]] \
         [dict get $cell ports]
-} -result {19 9 10 {INP INN CLK OUTP OUTN VDD VSS}}
+} -result {15 7 8 {INP INN CLK OUTP OUTN VDD VSS}}
 
 test noise-1.2 {the extracted form gives every finger and dummy as a device} -body {
     set cell [::compsize::netlist::read $extracted strongarm_sky130 $kit]
@@ -113,7 +113,7 @@ test noise-1.2 {the extracted form gives every finger and dummy as a device} -bo
         expr {[::compsize::netlist::shorted $device] ? [dict get $device name] : [continue]}
     }]
     list [llength [dict get $cell devices]] $shorted
-} -result {42 {X40 X41}}
+} -result {36 {X40 X41}}
 
 test noise-1.3 {a quoted expression stays in one word, and an open quote fails} -body {
     list [::compsize::netlist::words "x1 a b c d m w=1 ad='int((nf+1)/2) * W/nf' l=0.15"] \
@@ -149,7 +149,7 @@ test noise-2.1 {every device of the schematic netlist gets a source of its own} 
     set text [::compsize::netlist::rewrite $cell [uniform $cell] 27 $interval]
     set names [lmap device [dict get $cell devices] { dict get $device name }]
     list [llength [sourced $text]] [expr {[lsort [sourced $text]] eq [lsort $names]}]
-} -result {19 1}
+} -result {15 1}
 
 test noise-2.2 {in the extracted form each group of parallel fingers shares a source and the dummies have none} -body {
     set cell [::compsize::netlist::read $extracted strongarm_sky130 $kit]
@@ -158,7 +158,7 @@ test noise-2.2 {in the extracted form each group of parallel fingers shares a so
     set text [::compsize::netlist::rewrite $cell [uniform $cell] 27 $interval]
     list [llength $groups] [llength [sourced $text]] [llength $members] \
         [expr {"X40" in $members || "X41" in $members}] [llength [lsort -unique $members]]
-} -result {19 19 40 0 40}
+} -result {15 15 34 0 34}
 
 test noise-2.3 {a group of parallel fingers carries the sum of their conductances} -body {
     set cell [::compsize::netlist::read $extracted strongarm_sky130 $kit]
@@ -231,7 +231,7 @@ test noise-3.1 {the extracted form calibrates, the pair and latch by their noise
         [expr {[lindex [dict get $sources X8] 0] > 0}] [expr {[lindex [dict get $sources X24] 0] > 0}] \
         [expr {[lindex [dict get $sources X32] 1] > 0}] [expr {[lindex [dict get $sources X34] 1] > 0}] \
         [dict get $calibration starts]
-} -result {40 1 1 1 1 2}
+} -result {34 1 1 1 1 2}
 
 test noise-3.2 {a conducting device that the rewrite does not know fails the calibration} -body {
     set cell [::compsize::netlist::read [::compsize::read_file [file join $cases wrapped.spice]] strongarm_sky130 $kit]
@@ -292,7 +292,8 @@ test noise-4.6 {a planted two-sided density fails every static check} -body {
 set quantities [::compsize::measure::corner $kit tt [file join $scratch quantities]]
 set sizes      [::compsize::sizes::read [file join $cases sizes.tcl]]
 set drawn      $::compsize::strongarm::wiring
-set ::compsize::strongarm::wiring [dict map {node capacitance} $drawn { expr {0.0} }]
+set ::compsize::strongarm::wiring [dict map {node capacitance} \
+    [::compsize::strongarm::node_wiring $::compsize::strongarm::wiring_budget] { expr {0.0} }]
 set terms      [dict get [::compsize::strongarm::noise $quantities [dict get $sizes size] 5e-15] terms]
 set ::compsize::strongarm::wiring $drawn
 set model      [expr {hypot([dict get $terms reset], [dict get $terms latch])}]

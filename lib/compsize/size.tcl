@@ -153,10 +153,10 @@ proc ::compsize::size::run {target_path kits_folder intent_folder quantities_pat
 # Wiring and corrections
 # ------------------------------------------------------------------------------
 
-# Sets the intent's wiring allowance and noise correction from the cell's
-# committed files, and returns a note for each file that is missing. Without
-# wiring.tcl the wiring budget stands in, and without a noise correction
-# the model is used as it stands.
+# Sets the intent's wiring allowance and corrections from the cell's
+# committed files, and returns a note for each file or entry that is
+# missing. Without wiring.tcl the wiring budget stands in, and a figure
+# without a correction is predicted by its equation as it stands.
 proc ::compsize::size::allowances {topology design_folder} {
     set notes {}
     set budget [set ::compsize::${topology}::wiring_budget]
@@ -170,21 +170,30 @@ proc ::compsize::size::allowances {topology design_folder} {
     set ::compsize::${topology}::wiring [::compsize::${topology}::node_wiring $nets]
 
     set path [file join $design_folder corrections.tcl]
-    set ::compsize::${topology}::noise_correction 1.0
-    if {![file exists $path]} {
-        lappend notes "no corrections in $path, so the noise model stands uncorrected"
-        return $notes
+    set corrections [set ::compsize::${topology}::corrections]
+    set corrections [dict map {row factor} $corrections {expr {1.0}}]
+    set values {}
+    if {[file exists $path]} {
+        set values [::compsize::read_values $path]
+    } else {
+        lappend notes "no corrections in $path, so every equation stands uncorrected"
     }
-    set values [::compsize::read_values $path]
-    if {![dict exists $values correction(noise)]} {
-        lappend notes "no noise correction in $path, so the noise model stands uncorrected"
-        return $notes
+    set missing {}
+    foreach row [dict keys $corrections] {
+        if {![dict exists $values correction($row)]} {
+            lappend missing $row
+            continue
+        }
+        set factor [dict get $values correction($row)]
+        if {![string is double -strict $factor] || $factor <= 0} {
+            ::compsize::fail "$path: correction($row) must be a number above zero"
+        }
+        dict set corrections $row $factor
+        lappend notes "$row equation scaled by $factor from $path"
     }
-    set factor [dict get $values correction(noise)]
-    if {![string is double -strict $factor] || $factor <= 0} {
-        ::compsize::fail "$path: correction(noise) must be a number above zero"
+    if {[file exists $path] && [llength $missing] > 0} {
+        lappend notes "no correction of [join $missing {, }] in $path, so those equations stand uncorrected"
     }
-    set ::compsize::${topology}::noise_correction $factor
-    lappend notes "noise model scaled by $factor from $path"
+    set ::compsize::${topology}::corrections $corrections
     return $notes
 }

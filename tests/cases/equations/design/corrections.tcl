@@ -2,4 +2,6 @@
 # corrections.tcl  made-up corrections of the allowance tests
 # ==============================================================================
 
-set correction(noise)  0.69
+set correction(decision_time)  0.88
+set correction(energy)         1.04
+set correction(input_noise)    0.69

@@ -1,5 +1,5 @@
 # ==============================================================================
-# corrections.tcl  corrections without a noise entry
+# corrections.tcl  corrections of the decision time alone
 # ==============================================================================
 
 set correction(decision_time)  0.9
