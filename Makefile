@@ -21,6 +21,7 @@ GDS       := $(BUILD)/layout/$(CELL).gds
 BENCH_NAMES := delay energy offset supply kickback
 BENCH_DECKS := $(addprefix $(BENCHES)/,$(addsuffix .sp,$(BENCH_NAMES)))
 NOISE     := $(BENCHES)/noise.tcl
+DESIGNED  := $(wildcard design/$(CELL)/wiring.tcl design/$(CELL)/corrections.tcl)
 
 LIBRARY   := $(wildcard lib/compsize/*.tcl)
 PYTHON    ?= $(or $(PYTHON_EXE),python3)
@@ -45,7 +46,7 @@ views: $(SIZES) $(SCHEMATIC) $(SYMBOL) $(NETLIST) $(BENCH_DECKS) $(NOISE)
 $(QUANTITY): kits/$(KIT)/kit.tcl lib/compsize/measure.tcl lib/compsize/ngspice.tcl
 	$(COMPSIZE) measure $(KIT) $@
 
-$(SIZES): $(TARGET) $(QUANTITY) intent/strongarm.tcl $(LIBRARY)
+$(SIZES): $(TARGET) $(QUANTITY) intent/strongarm.tcl $(LIBRARY) $(DESIGNED)
 	$(COMPSIZE) size $(TARGET) $(QUANTITY) $@
 
 $(SCHEMATIC) $(SYMBOL) &: $(SIZES) lib/compsize/schematic.tcl
@@ -57,7 +58,7 @@ $(NETLIST): $(SCHEMATIC) $(SYMBOL)
 $(BENCH_DECKS) &: $(TARGET) $(SIZES) lib/compsize/benches.tcl
 	$(COMPSIZE) benches $(TARGET) $(SIZES) $(BENCHES)
 
-$(NOISE): $(TARGET) $(SIZES) $(QUANTITY) intent/strongarm.tcl lib/compsize/noise.tcl
+$(NOISE): $(TARGET) $(SIZES) $(QUANTITY) intent/strongarm.tcl lib/compsize/noise.tcl $(DESIGNED)
 	$(COMPSIZE) noise-settings $(TARGET) $(SIZES) $(QUANTITY) $@
 
 # The committed copies, which sign-off holds equal to a rebuild

@@ -42,7 +42,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - A systematic offset after extraction voids the decision-time row.
      - high
      - One femtofarad more on one integration node moves the trip point by 8 mV to 16 mV, so a 1 mV test input decides wrongly and decision_time has no figure.
-     - The layout is mirror-symmetric with the clock buffer on the axis, and the offset bench reports the trip point of the nominal extracted cell. The project row systematic_offset holds it to 0.3 mV at every corner. The layout check holds the capacitances of the two integration nodes within 0.3 % and of the two latch outputs within 1 %, wiring and junctions counted, and the clock's coupling to the two nodes of each pair within 1 %.
+     - The layout is mirror-symmetric with the CLK route on the axis, and the offset bench reports the trip point of the nominal extracted cell. The project row systematic_offset holds it to 0.3 mV at every corner. The layout check holds the capacitances of the two integration nodes within 0.3 % and of the two latch outputs within 1 %, wiring and junctions counted, and the clock's coupling to the two nodes of each pair within 1 %.
      - The systematic_offset row in ``signoff run`` (step 1). The balance lines of ``make check-layout``, which CI runs, and in ``tests/layout.test`` the planted cases ``layout-2.7`` to ``layout-2.10`` (extra diffusion, and wire just past and just inside the bound on either node) and ``layout-3.1`` to ``layout-3.15`` (latch outputs and clock couplings just past the bound in both orders and just inside it), with ``layout-5.1``, a hand sum of one node.
    * - 4
      - CI could not end within 60 minutes.
@@ -72,7 +72,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - The energy budget gave the clock path a quarter of what it draws.
      - medium
      - The first cell drew 72 fJ at tt in its clock buffer, tail gate and reset gates against 20 fJ budgeted.
-     - The energy equation counts the clock buffer, the tail and reset gates, the refill of the pair's channels and tail node, and the CLK pin as its driver pays it.
+     - The CLK pin drives the tail and reset gates directly. The energy equation counts the CLK pin as its driver pays it, from the gates of the tail and resets, their gate-drain overlap and the CLK wiring, together with the refill of the pair's channels and tail node and the overlap of tail and resets on the clock edges. The sizing holds the CLK pin within 20 fF.
      - The energy row at tt in ``signoff run`` (step 1), where it stands open at 287.7 fJ after extraction, with 29.4 fF of layout wiring. The sizing report belongs to step 4.
    * - 9
      - The offset and noise margins lay inside their measurement error.
@@ -119,12 +119,12 @@ The second review of the plan found three cases in its benches and energy count.
      - medium
      - The CLK pin drives only inverter gates, so the charge that enters on the rising edge returns on the falling edge and the net integral of the source current is zero. A real clock driver pays that charge from its supply every cycle.
      - The energy bench integrates only the current that the CLK source delivers into the pin, multiplies it by the clock's high level and adds it to the energy drawn from VDD.
-     - ``benches-5.5`` compares the charge drawn through the CLK pin with the gate charge of the first clock inverter by hand, 6.2 fC per cycle, within 30 %.
+     - ``benches-5.5`` compares the charge drawn through the CLK pin with a hand sum of the gate and overlap charge of the tail and reset switches, 17.67 fC per cycle, within 15 %, which separates it from both edges counted and from the net integral.
 
 4. Cases from the review of the direct clock and the wiring budget
 ------------------------------------------------------------------
 
-The review of the direct clock and the wiring budget continues the numbering. The case that concerns the layout check is listed below, and the others are entered with the redesign of the clock and the wiring.
+The review of the direct clock and the wiring budget continues the numbering. Its five cases are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -136,9 +136,33 @@ The review of the direct clock and the wiring budget continues the numbering. Th
      - Failing case
      - Fix carried by the project
      - Covered by
+   * - 14
+     - The energy bench of the plan integrated the net CLK charge, and the 20 fF pin bound counted gates only.
+     - high
+     - A gate load returns its charge on the falling edge, so a net integral reads a 45 fJ clock share as about zero, and a cell at 215 fJ from VDD with a 20 fF clock load would pass. A 20 fF gate load with 3 fF of CLK wiring is a 23 fF pin that nothing reports.
+     - The energy bench counts only the charge delivered into the CLK pin, at the clock's high level, and prints the clock's share and the CLK pin capacitance, the delivered charge per cycle over the high level. The equation of the pin sums the gates of the tail and resets, their gate-drain overlap and the CLK wiring allowance, and the sizing holds it within 20 fF.
+     - ``benches-7.1`` to ``benches-7.4`` in ``tests/benches.test`` (a bare 10 fF capacitor on CLK reads 32.4 fJ and 10 fF within 5 %, 20 fF reads 64.8 fJ, a capacitor on VDD gives no clock share, and a deck without the pin figure fails), ``benches-5.5`` (the CLK charge of the test netlist against a hand sum of its gate and overlap charge), ``equations-4.3`` (the pin equation against a hand sum) and ``equations-14.10`` and ``equations-14.11`` (the 20 fF bound in the search). The note on the direct clock gives the extracted cell's pin capacitance beside the equation's.
    * - 15
      - A 1 % balance bound allowed about three times the 0.3 mV systematic offset budget.
      - high
      - An imbalance e between the integration nodes gives an offset of e over g_m/I_D, so 1 % gives 1.0 mV at 10 per volt. One more drain strip on one node adds about 2 % and is invisible to a comparison of wiring alone.
      - The layout check holds the integration nodes to 0.3 %, counting the junction area and perimeter of every device terminal on the node with the extracted wiring, and the latch outputs to 1 %.
      - ``layout-2.7`` (0.2 um of extra diffusion on integration_p), ``layout-2.8`` and ``layout-2.9`` (wire just past 0.3 % on either node), ``layout-2.10`` (wire just inside) and ``layout-5.1`` (the integration_p figure against a hand sum) in ``tests/layout.test``, and the balance lines of ``make check-layout`` in CI.
+   * - 16
+     - The CI budget still rested on a start cost of 5.5 s.
+     - medium
+     - Step 1 measured under 2 s a start, but 10.9 CPU minutes for offset, so a noise bench could cost 8 minutes rather than 6 and CI could reach 64 minutes.
+     - The noise bench was timed before it entered CI, and CI prints the time of each part and the starts and seconds of each bench.
+     - The noise issue's timing in the note on transient noise, and the costs table that ``.ci/run`` prints after every sign-off run.
+   * - 17
+     - The tracking common-mode crossing was planned as a lasting miss, which would block every release.
+     - medium
+     - At ss, 1.62 V and -40 °C with the common mode at 0.81 V, the direct-clocked cell took 704 ps, and no sizing step aimed at that case.
+     - The common mode comes from a clean reference at 0.90 V, so the case is a datasheet study of the decision time against the input common mode, which gives the lowest common mode that still meets 600 ps at ss_cold.
+     - Step 4 (the datasheet's common-mode study). It is not built yet.
+   * - 18
+     - The energy model had no term for the tail and the reset switches conducting together on each clock edge.
+     - low
+     - With a 50 ps edge both conduct for about 25 ps on each edge at tt, and about 100 uA over those windows would be about 9 fJ a cycle.
+     - The energy equation adds the charge drawn while the tail and the resets conduct together on both edges, with the least of the tail's, the resets' and the pair's currents over the window.
+     - ``equations-9.2`` and ``equations-9.3`` (the term against hand integrals at tt and ff_hot, and zero where the thresholds fill the supply). The comparison of energy runs with 50 ps and 10 ps edges, run once outside CI, is in the note on the direct clock.

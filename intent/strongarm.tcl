@@ -337,13 +337,30 @@ proc ::compsize::strongarm::offset {quantities mismatch sizes load} {
     set latch_capacitance [dict get [capacitances $quantities $sizes $load] latch]
     set handover [expr {max(1.0, [width $sizes latch_n] * [latch_transconductance $quantities n]
         * [dict get $timing handover] / $latch_capacitance)}]
-    foreach role {input latch_n latch_p} coefficient [list [dict get $mismatch avt_n] [dict get $mismatch avt_n] [dict get $mismatch avt_p]] {
-        set area [expr {[dict get $sizes $role w] * [dict get $sizes $role l]}]
+    foreach role {input latch_n latch_p} type {n n p} {
+        set entry [dict get $sizes $role]
+        set coefficient [pelgrom [dict get $mismatch avt_$type] \
+            [expr {[dict get $entry w] / [dict get $entry nf]}] [dict get $entry l]]
+        set area [expr {[dict get $entry w] * [dict get $entry l]}]
         set sigma($role) [expr {$coefficient / sqrt($area)}]
     }
     set latch [expr {sqrt(($sigma(latch_n) / $gain) ** 2 + ($sigma(latch_p) / ($gain * $handover)) ** 2)}]
     return [dict create value [expr {sqrt($sigma(input) ** 2 + $latch ** 2)}] terms [dict create \
         input $sigma(input) latch $latch gain $gain handover $handover]]
+}
+
+# Pelgrom coefficient of a finger, interpolated in length and then in
+# finger width in a table of rows {finger length coefficient} in um and V um
+proc ::compsize::strongarm::pelgrom {table finger length} {
+    set rows [dict create]
+    foreach {width row_length coefficient} $table {
+        dict lappend rows $width $row_length $coefficient
+    }
+    set column {}
+    foreach width [lsort -real [dict keys $rows]] {
+        lappend column $width [interpolate [dict get $rows $width] $length]
+    }
+    return [interpolate $column $finger]
 }
 
 # ------------------------------------------------------------------------------
@@ -650,11 +667,14 @@ proc ::compsize::strongarm::worst {figures} {
 # Search
 # ------------------------------------------------------------------------------
 
-# Among the candidates whose predicted decision time, noise and offset meet
-# their design points and whose CLK pin stays within its bound, the least
-# energy at tt wins. When none meets them all, the candidate that uses up
-# the least of the room between design point and limit wins, scored as the
-# largest share over the rows, and the rows it misses are named.
+# Among the candidates whose predicted decision time, energy, noise and
+# offset meet their design points and whose CLK pin stays within its bound,
+# the least energy at tt wins. When none meets them all, the candidate that
+# uses up the least of the room between design point and limit wins, scored
+# as the largest share over the rows, and the rows it misses are named. The
+# energy row is held to its design point as well, because a search that
+# left it free would buy the other rows' design points with energy past
+# its limit.
 proc ::compsize::strongarm::size {kit quantities target} {
     variable design_point
     variable clock_pin_limit
@@ -692,7 +712,7 @@ proc ::compsize::strongarm::size {kit quantities target} {
                     continue
                 }
                 set energy [dict get $worst energy value]
-                if {[llength [misses $worst {energy}]] == 0 && ($best_energy eq {} || $energy < $best_energy)} {
+                if {[llength [misses $worst]] == 0 && ($best_energy eq {} || $energy < $best_energy)} {
                     set best_energy $energy
                     set best [dict create sizes $sizes worst $worst]
                 }
@@ -719,12 +739,12 @@ proc ::compsize::strongarm::size {kit quantities target} {
     return $best
 }
 
-# Rows whose worst figure lies past its design point, but those left out
-proc ::compsize::strongarm::misses {worst {left_out {}}} {
+# Rows whose worst figure lies past its design point
+proc ::compsize::strongarm::misses {worst} {
     variable design_point
     set result {}
     foreach {row aim} $design_point {
-        if {$row ni $left_out && [dict get $worst $row value] > $aim} {
+        if {[dict get $worst $row value] > $aim} {
             lappend result $row
         }
     }

@@ -382,6 +382,21 @@ test equations-7.2 {the handover gain of the offset is at least one} -body {
         latch    [dict get $result terms latch]    0.7130e-3
 } -result {}
 
+test equations-7.3 {the Pelgrom coefficient is interpolated in length and finger width} -body {
+    # Finger 1.0 um: 9 mV um at 0.15 um, 6 at 0.30 um, so 8 at 0.20 um
+    # Finger 2.0 um: 7 mV um at 0.15 um, 5 at 0.30 um, so 6.333 at 0.20 um
+    # Finger 1.5 um lies halfway: 7.1667 mV um
+    set table {1.0 0.15 9e-3  1.0 0.30 6e-3  2.0 0.15 7e-3  2.0 0.30 5e-3}
+    within \
+        middle [pelgrom $table 1.5 0.20] 7.1667e-3 \
+        corner [pelgrom $table 2.0 0.30] 5e-3
+} -result {}
+
+test equations-7.4 {a finger or length outside the mismatch table fails} -body {
+    set table {1.0 0.15 9e-3  1.0 0.30 6e-3  2.0 0.15 7e-3  2.0 0.30 5e-3}
+    list [refusal {pelgrom $table 0.5 0.20} {0.5 outside}] [refusal {pelgrom $table 1.5 0.35} {0.35 outside}]
+} -result {{} {}}
+
 # ------------------------------------------------------------------------------
 # Decision time
 # ------------------------------------------------------------------------------
@@ -506,8 +521,8 @@ test equations-11.1 {each quantity of a corner missing fails with a one-line err
 
 test equations-11.2 {a missing Pelgrom coefficient fails with a one-line error} -body {
     concat \
-        [refusal {figures [dict replace $quantities mismatch {avt_p 6e-3}] $sizes $load} avt_n] \
-        [refusal {figures [dict replace $quantities mismatch {avt_n 5e-3}] $sizes $load} avt_p]
+        [refusal {figures [dict replace $quantities mismatch [dict remove $mismatch avt_n]] $sizes $load} avt_n] \
+        [refusal {figures [dict replace $quantities mismatch [dict remove $mismatch avt_p]] $sizes $load} avt_p]
 } -result {}
 
 test equations-11.3 {an input length without device data fails} -body {
@@ -696,10 +711,17 @@ test equations-14.4 {the search on the equations' own figures picks the least sc
 } -result {1 1 1}
 
 test equations-14.7 {among candidates that meet their design points the least energy wins} -body {
-    # Both meet decision time, offset and noise; 12 um draws 1.1 of the energy design point, 6 um 1.2
-    set designed {6 {1.0 1.2 1.0} 12 {0.9 1.1 0.9}}
+    # Both meet every design point; 12 um draws 0.9 of the energy design point, 6 um 0.95
+    set designed {6 {1.0 0.95 1.0} 12 {0.9 0.9 0.9}}
     list [search_with $designed {6 12}] [search_with $designed {12 6}]
-} -result {{12 energy} {12 energy}}
+} -result {{12 {}} {12 {}}}
+
+test equations-14.12 {a candidate that misses only energy by far loses to one that misses every row by little} -body {
+    # 6 um: energy 30 % over, a share of 0.3 x 207 / 43 = 1.44 of its room
+    # 12 um: every row 5 % over, the largest share 0.05 x 510 / 90 = 0.28 (decision time)
+    set designed {6 {1.0 1.3 1.0} 12 {1.05 1.05 1.05}}
+    list [search_with $designed {6 12}] [search_with $designed {12 6}]
+} -result {{12 {decision_time energy offset_sigma}} {12 {decision_time energy offset_sigma}}}
 
 test equations-14.8 {a candidate that meets its design points wins over a more frugal one that does not} -body {
     set designed {6 {1.0 0.9 1.0} 12 {1.1 0.8 1.0}}

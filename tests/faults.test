@@ -90,7 +90,7 @@ foreach patch $patches {
 # The size step takes the measured quantities of the project's own build, so
 # make views must have run. The halved finger must stay on the kit's finger
 # grid and at or over its minimum, because the layout refuses it otherwise.
-test faults-3.1 {half_tail halves the tail width that the size step writes, on a drawable finger} -setup {
+test faults-3.1 {half_tail halves the tail width that the size step writes, within one grid step a finger} -setup {
     if {![file exists [file join $root $quantities]]} {
         error "$quantities is missing, so make views must run first"
     }
@@ -103,7 +103,7 @@ test faults-3.1 {half_tail halves the tail width that the size step writes, on a
     set halved [sized_tail $copy halved]
     set finger [expr {[dict get $halved w] / [dict get $halved nf]}]
     set steps  [expr {$finger / [dict get $kit finger_grid]}]
-    list [expr {abs([dict get $halved w] - [dict get $clean w] / 2.0) < 1e-6}] \
+    list [expr {abs([dict get $halved w] - [dict get $clean w] / 2.0) <= [dict get $halved nf] * [dict get $kit finger_grid] + 1e-9}] \
         [expr {[dict get $halved nf] == [dict get $clean nf]}] \
         [expr {abs($steps - round($steps)) < 1e-6 && $finger >= [dict get $kit min_finger] - 1e-9}]
 } -cleanup {

@@ -8,15 +8,11 @@ set   kit   sky130
 
 # Device sizes in um, w being the total width over nf fingers
 #   role                     w        l      nf
-set size(tail)               {w 4.000   l 0.15  nf 2}
-set size(input)              {w 16.000  l 0.15  nf 8}
-set size(latch_n)            {w 2.000   l 0.15  nf 2}
-set size(latch_p)            {w 2.000   l 0.15  nf 2}
-set size(reset_integration)  {w 1.000   l 0.15  nf 1}
+set size(tail)               {w 3.500   l 0.15  nf 2}
+set size(input)              {w 20.040  l 0.15  nf 12}
+set size(latch_n)            {w 1.500   l 0.15  nf 2}
+set size(latch_p)            {w 1.500   l 0.15  nf 2}
+set size(reset_integration)  {w 0.500   l 0.15  nf 1}
 set size(reset_latch)        {w 0.500   l 0.15  nf 1}
-set size(clock_first_n)      {w 0.420   l 0.15  nf 1}
-set size(clock_first_p)      {w 0.820   l 0.15  nf 1}
-set size(clock_second_n)     {w 1.240   l 0.15  nf 2}
-set size(clock_second_p)     {w 2.460   l 0.15  nf 2}
-set size(output_n)           {w 0.700   l 0.15  nf 1}
-set size(output_p)           {w 1.400   l 0.15  nf 1}
+set size(output_n)           {w 0.690   l 0.15  nf 1}
+set size(output_p)           {w 1.370   l 0.15  nf 1}

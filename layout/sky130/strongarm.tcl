@@ -41,21 +41,18 @@ namespace eval ::strongarm {
         tap_clearance    0.30
         ring_to_ring     0.48
         well_over_tap    0.18
-        well_over_pdiff  0.18
-        ndiff_to_well    0.34
-        edge_gap         0.65
         m1_half          0.07
         m2_half          0.07
         m3_half          0.15
         m4_half          0.15
-        screen_margin    0.20
-        track_pitch      0.45
         run_pitch        0.50
-        crossing_reach   0.55
         twist_reach      0.315
+        twist_clear      0.30
         jog_drop         0.35
         jog_step         0.40
-        balance_stub     0.46
+        contact_split    0.13
+        cross_step       0.46
+        cross_clear      0.20
     }
 }
 
@@ -250,6 +247,12 @@ namespace eval ::strongarm {
         }
     }
 
+    # A label that names a net, not a port
+    proc name {name layer x y} {
+        box values [internal $x] [internal $y] [internal $x] [internal $y]
+        label $name c $layer
+    }
+
     proc pin {name layer x y} {
         centered $layer $x $y 0.05 0.05
         label $name c $layer
@@ -300,7 +303,7 @@ namespace eval ::strongarm {
     # contacts on short fingers. A finger is centred on the origin, so its
     # width must be a whole number of 0.01 um for both edges to lie on the
     # 0.005 um grid.
-    proc draw_device {name kind finger_width length fingers} {
+    proc draw_device {name kind finger_width length fingers {spans {}}} {
         set steps [expr {round($finger_width / 0.01)}]
         if {abs($finger_width - $steps * 0.01) > 1e-6} {
             fail "$name: finger width [format %.4f $finger_width] um is not a multiple of 0.01 um"
@@ -363,8 +366,66 @@ namespace eval ::strongarm {
             lassign $shape x1 y1 x2 y2
             set overhang [expr {max($overhang, abs($y1) - $half, abs($y2) - $half)}]
         }
+        set contact_top 0.0
+        set contact_half 0.0
+        foreach shape [dict get $shapes $contact_layer] {
+            lassign $shape x1 y1 x2 y2
+            set contact_top [expr {max($contact_top, $y2)}]
+            set contact_half [expr {max($contact_half, ($x2 - $x1) / 2.0)}]
+        }
+        set full [list [expr {-$half - $overhang}] [expr {$half + $overhang}]]
+        set reaches [lrepeat [llength $strips] $full]
+        if {$spans ne {}} {
+            set reaches [split_contacts $name $diffusion_layer $contact_layer $strips \
+                $contact_top $contact_half [expr {$half + $overhang}] $spans]
+        }
         return [dict create cell $name strips $strips gates $gates half $half \
-            reach $reach overhang $overhang kind $kind]
+            reach $reach overhang $overhang kind $kind spans $reaches]
+    }
+
+    # Contacts of a strip cut back to the lower or upper part of the finger,
+    # so that the local interconnect of neighbouring strips that are
+    # contacted at opposite ends does not face along the finger. Returns the
+    # span of each strip's local interconnect about the device's centre.
+    proc split_contacts {name diffusion contact strips contact_top contact_half li_top spans} {
+        variable rule
+        set split $rule(contact_split)
+        set over [expr {$li_top - $contact_top}]
+        if {$contact_top - $split < 0.17 - 1e-6} {
+            fail "$name: a finger of [format %.2f [expr {2 * $contact_top + 0.12}]] um is too short to split its contacts"
+        }
+        load $name
+        set result {}
+        foreach x $strips span $spans {
+            switch -- $span {
+                low {
+                    set cut [list -$split $contact_top]
+                    set li [list [expr {-$split + $over}] $li_top]
+                    lappend result [list -$li_top [expr {-$split + $over}]]
+                }
+                high {
+                    set cut [list -$contact_top $split]
+                    set li [list -$li_top [expr {$split - $over}]]
+                    lappend result [list [expr {$split - $over}] $li_top]
+                }
+                default {
+                    lappend result [list -$li_top $li_top]
+                    continue
+                }
+            }
+            set x1 [expr {$x - $contact_half}]
+            set x2 [expr {$x + $contact_half}]
+            box values [internal $x1] [internal [lindex $cut 0]] [internal $x2] [internal [lindex $cut 1]]
+            erase $contact
+            paint $diffusion
+            box values [internal $x1] [internal [lindex $li 0]] [internal $x2] [internal [lindex $li 1]]
+            erase locali
+            set kept [lindex $result end]
+            box values [internal $x1] [internal [lindex $kept 0]] [internal $x2] [internal [lindex $kept 1]]
+            paint locali
+        }
+        save $name
+        return $result
     }
 
     proc role_device {name role kind size} {
@@ -418,8 +479,12 @@ namespace eval ::strongarm {
             lappend gates [list [expr {$x + $x1}] [expr {$x + $x2}]]
         }
         set top [expr {$y + [dict get $record half]}]
+        set spans {}
+        foreach span [dict get $record spans] {
+            lappend spans [list [expr {$y + [lindex $span 0]}] [expr {$y + [lindex $span 1]}]]
+        }
         dict set placed $key [dict merge $record [dict create x $x y $y \
-            bottom $bottom top $top strips $strips gates $gates]]
+            bottom $bottom top $top strips $strips gates $gates spans $spans]]
     }
 
     proc get {key field} {
@@ -429,6 +494,11 @@ namespace eval ::strongarm {
 
     proc strip {key index} {
         return [lindex [get $key strips] $index]
+    }
+
+    # Span of a strip's local interconnect
+    proc span {key index} {
+        return [lindex [get $key spans] $index]
     }
 
     proc strip_count {key} {
@@ -464,8 +534,7 @@ namespace eval ::strongarm {
     proc extend {key index y} {
         variable rule
         set x [strip $key $index]
-        set low [expr {[get $key bottom] - [get $key overhang]}]
-        set high [expr {[get $key top] + [get $key overhang]}]
+        lassign [lindex [get $key spans] $index] low high
         rect locali [expr {$x - $rule(li_half)}] [expr {min($low, $y)}] \
             [expr {$x + $rule(li_half)}] [expr {max($high, $y)}]
     }
@@ -580,10 +649,31 @@ proc ::strongarm::make_devices {size} {
     # input. The dummy at each end is a finger of the same size on its own
     # diffusion, with every terminal on VSS, which LVS drops as a shorted
     # device.
+    # Each segment's strips are contacted over the lower part of the finger
+    # where they carry the tail and over the upper part where they carry
+    # its drain, so that neighbouring strips do not face along the finger.
+    # The lower row's axis strip, which carries the tail on up to the upper
+    # row, is contacted over the whole finger.
     set fingers [expr {int([dict get $size input nf])}]
     set width [expr {[dict get $size input w] / $fingers}]
     set length [dict get $size input l]
-    dict set device input_half [draw_device ${cell}_input_half n $width $length [expr {$fingers / 2}]]
+    set count [expr {$fingers / 2 + 1}]
+    foreach key {lower_left lower_right upper_left upper_right} {
+        set spans {}
+        for {set index 0} {$index < $count} {incr index} {
+            set position [expr {[string match *_left $key] ? $count - 1 - $index : $index}]
+            if {$position % 2 == 1} {
+                lappend spans high
+            } elseif {$position == 0 && [string match lower_* $key]} {
+                lappend spans full
+            } else {
+                lappend spans low
+            }
+        }
+        dict set device input_$key [draw_device ${cell}_input_$key n $width $length \
+            [expr {$fingers / 2}] $spans]
+    }
+    dict set device input_half [dict get $device input_lower_right]
     dict set device input_dummy [draw_device ${cell}_input_dummy n $width $length 1]
     role_device tail           tail              n $size
     role_device latch_n        latch_n           n $size
@@ -592,10 +682,6 @@ proc ::strongarm::make_devices {size} {
     role_device reset_int      reset_integration p $size
     role_device output_n       output_n          n $size
     role_device output_p       output_p          p $size
-    role_device clock_first_n  clock_first_n     n $size
-    role_device clock_first_p  clock_first_p     p $size
-    role_device clock_second_n clock_second_n    n $size
-    role_device clock_second_p clock_second_p    p $size
 }
 
 # ------------------------------------------------------------------------------
@@ -645,6 +731,22 @@ proc ::strongarm::plan_columns {} {
         $row_contact + 0.135 + $rule(poly_space) + $gate_half)}]
     set column(lane) [expr {max($column(dummy), $row_contact + 0.165 + 0.3 + $rule(m3_half))}]
 
+    # The integration nodes rise in metal2 from their crossing over the upper
+    # row to the latch, over the outermost drain strip of a segment. Where a
+    # segment has only one, each node's riser stands over the other's rise
+    # in metal1 between the crossing heights.
+    set pitch [expr {[lindex $strips 1] - [lindex $strips 0]}]
+    set drains {}
+    for {set index 1} {$index < [llength $strips]} {incr index 2} {
+        lappend drains [expr {$index * $pitch}]
+    }
+    set column(drop) [lindex $drains 0]
+    set column(screen) [expr {0.13 + 0.14 + 0.07}]
+    set column(riser) [lindex $drains end]
+
+    # The inputs' twisted crossing steps between its runs beyond the tail.
+    set column(twist) [expr {max($rule(twist_reach), [reach tail] + $rule(twist_clear))}]
+
     # Latch NMOS, aligned where the axis leaves room
     set inner [lindex [dict get $device latch_n strips] 0]
     set column(latch) [expr {max($drain_inner - $inner, \
@@ -657,6 +759,13 @@ proc ::strongarm::plan_columns {} {
     set column(output) [expr {max($column(reset_int) + [reach reset_int], \
         $column(latch) + [reach latch_n]) + $rule(diffusion_gap) + \
         max([reach output_p], [reach output_n])}]
+
+    # The output NMOS's inner supply strip comes down onto the upper
+    # dummy's tie, so it stands no nearer the axis than the dummy's inner
+    # strip, clear of the upper row's gate contact.
+    set column(output) [expr {max($column(output), $column(dummy) + \
+        [lindex [dict get $device input_dummy strips] 0] - \
+        [lindex [dict get $device output_n strips] 0])}]
 
     # The reset switch of the latch output has its outer strip on the
     # latch PMOS drain.
@@ -683,46 +792,46 @@ proc ::strongarm::plan_rows {} {
     variable column
     variable height
 
-    # Tail, with the crossing of INP and INN over it and under the gate
-    # contact's landings. The VSS spine's stack stands one metal3 space
-    # under the crossing and clear of the ring's metal1.
+    # Tail over the twisted crossing of INP and INN. The crossing's runs lie
+    # over the ring's metal1 and the tail's fingers end above them, because
+    # its two inputs pass the axis at different heights and a tail gate over
+    # them would couple to one more than the other.
     set height(pring_bottom) 0.0
     set height(bottom) [expr {$height(pring_bottom) - $rule(tap_metal)}]
-    set landing [expr {0.245 + 0.3 + $rule(m3_half)}]
-    set spine [expr {0.165 + 0.3 + 0.245}]
-    set floor [expr {$height(pring_bottom) + $rule(tap_metal) + 0.14 + 0.16}]
-    set tail [expr {2 * [half tail]}]
+    set height(run_jog) $height(pring_bottom)
+    set height(run_lower) [expr {$height(run_jog) + $rule(jog_drop)}]
+    set height(run_upper) [expr {$height(run_lower) + $rule(run_pitch)}]
     set bottom [expr {max($height(pring_bottom) + $rule(tap_half) + $rule(tap_clearance), \
-        $floor + $spine + $rule(jog_drop) + $rule(run_pitch) + $landing - \
-        $rule(contact_offset) - $tail)}]
+        $height(run_upper) + 0.165 + $rule(bar_start))}]
     place tail tail 0.0 $bottom
-    set height(run_upper) [expr {[contact_height tail 1] - $landing}]
-    set height(run_lower) [expr {$height(run_upper) - $rule(run_pitch)}]
-    set height(run_jog) [expr {$height(run_lower) - $rule(jog_drop)}]
-    set height(spine) [expr {$height(run_jog) - $spine}]
-
-    # Tail bus between the tail's gate contact and the lower row's
     set height(tail_contact) [contact_height tail 1]
-    set height(bus) [expr {$height(tail_contact) + $rule(contact_reach) - $rule(contact_offset) + \
-        $rule(li_space) + $rule(li_half)}]
-    set bottom [expr {$height(bus) + $rule(li_half) + $rule(bar_start) + $rule(bar_width)}]
+
+    # Lower row, its gate bar one poly space over the tail's gate contacts
+    set bottom [expr {$height(tail_contact) + 0.165 + $rule(poly_space) + \
+        $rule(bar_start) + $rule(bar_width)}]
     foreach key {lower_left lower_right} {
-        place $key input_half $segment($key) $bottom
+        place $key input_$key $segment($key) $bottom
     }
     place lower_dummy_left input_dummy -$column(dummy) $bottom
     place lower_dummy_right input_dummy $column(dummy) $bottom
 
-    # Integration tracks over the rows' facing ends, which stand just far
-    # enough apart for the poly ends of their fingers
-    set height(track_low) [expr {[get lower_left top] + 0.01}]
-    set height(track_high) [expr {$height(track_low) + $rule(track_pitch)}]
-    set bottom [expr {max($height(track_high) + 0.01, \
+    # The integration nodes cross between the rows, clear of the poly ends
+    # of both rows' fingers.
+    set height(cross_low) [expr {[get lower_left top] + $rule(cross_clear)}]
+    set height(cross_high) [expr {$height(cross_low) + $rule(cross_step)}]
+    set bottom [expr {max($height(cross_high) + $rule(cross_clear), \
         [get lower_left top] + 2 * $rule(bar_start) + $rule(poly_space))}]
     foreach key {upper_left upper_right} {
-        place $key input_half $segment($key) $bottom
+        place $key input_$key $segment($key) $bottom
     }
     place upper_dummy_left input_dummy -$column(dummy) $bottom
     place upper_dummy_right input_dummy $column(dummy) $bottom
+
+    # Drain joiners in metal1 over the upper part of each row
+    foreach row {lower upper} {
+        set span [span ${row}_right [lsearch -glob [segment_nets ${row}_right] integration_*]]
+        set height(drains_$row) [expr {0.01 * round(50.0 * ([lindex $span 0] + [get ${row}_right top]))}]
+    }
 
     # Latch NMOS over the source bar, and output NMOS level with it at the
     # top. The bar lies just over the upper row's gate bar unless it would
@@ -737,11 +846,15 @@ proc ::strongarm::plan_rows {} {
             set height(source_bar) [expr {$top + $rule(contact_reach) + $rule(li_space)}]
         }
     }
-    set bottom [expr {$height(source_bar) + 2 * $rule(li_half) + $rule(li_space) + \
-        [overhang latch_n]}]
-    place latch_n_p latch_n -$column(latch) $bottom
-    place latch_n_n latch_n $column(latch) $bottom
-    set top [get latch_n_p top]
+    # The output NMOS's strips and poly ends stand clear of the upper
+    # dummies' gate contacts under them.
+    set dummy [contact_height upper_dummy_left 1]
+    set top [expr {max($height(source_bar) + 2 * $rule(li_half) + $rule(li_space) + \
+        [overhang latch_n] + 2 * [half latch_n], \
+        $dummy + 0.17 + $rule(li_space) + [overhang output_n] + 2 * [half output_n], \
+        $dummy + 0.165 + $rule(poly_space) + $rule(bar_start) + 2 * [half output_n])}]
+    place latch_n_p latch_n -$column(latch) [expr {$top - 2 * [half latch_n]}]
+    place latch_n_n latch_n $column(latch) [expr {$top - 2 * [half latch_n]}]
     set bottom [expr {$top - 2 * [half output_n]}]
     place output_n_p output_n -$column(output) $bottom
     place output_n_n output_n $column(output) $bottom
@@ -769,22 +882,8 @@ proc ::strongarm::plan_rows {} {
     set height(nring_top) [expr {max($top + $reach, \
         [get output_p_p top] + $rule(tap_clearance) + $rule(tap_half))}]
 
-    # Clock buffer: the second inverter's PMOS, the first inverter's PMOS,
-    # the n-well edge, the first inverter's NMOS, the second's NMOS
-    set bottom [expr {$height(nring_top) + $rule(tap_half) + $rule(tap_clearance)}]
-    place clock_second_p clock_second_p 0.0 $bottom
-    # The second inverter's gate contacts sit right over the first
-    # inverter's drain strips, so the rows stand far enough apart for the
-    # contact pads to clear the shared gate's poly ends beside them.
-    set clearance [expr {max($rule(contact_reach) + $rule(li_space) + [get clock_second_p overhang], \
-        $rule(contact_offset) + 0.165 + $rule(bar_start) + $rule(poly_space))}]
-    place clock_first_p clock_first_p 0.0 [expr {[get clock_second_p top] + $clearance}]
-    set height(well_top) [expr {[get clock_first_p top] + $rule(well_over_pdiff)}]
-    set bottom [expr {max([get clock_first_p top] + $rule(edge_gap), \
-        $height(well_top) + $rule(ndiff_to_well))}]
-    place clock_first_n clock_first_n 0.0 $bottom
-    place clock_second_n clock_second_n 0.0 [expr {[get clock_first_n top] + $clearance}]
-    set height(pring_top) [expr {[get clock_second_n top] + $rule(tap_clearance) + $rule(tap_half)}]
+    # p-tap ring top, one ring spacing over the n-tap ring's top
+    set height(pring_top) [expr {$height(nring_top) + $rule(ring_to_ring)}]
     set height(top) [expr {$height(pring_top) + $rule(tap_metal)}]
 }
 
@@ -794,10 +893,7 @@ proc ::strongarm::source_bar {sign} {
     variable device
     variable column
     set key [expr {$sign < 0 ? "upper_left" : "upper_right"}]
-    set xs {}
-    foreach index [lsearch -all -glob [segment_nets $key] integration_*] {
-        lappend xs [strip $key $index]
-    }
+    set xs [list [expr {$sign * $column(riser)}]]
     set strips [dict get $device latch_n strips]
     for {set index 0} {$index < [llength $strips]} {incr index 2} {
         lappend xs [expr {$sign * ($column(latch) + [lindex $strips $index])}]
@@ -828,12 +924,10 @@ proc ::strongarm::draw_rings {} {
     variable crossing
     set tap $rule(tap_half)
 
-    # n-well over the n-tap ring and the clock PMOS
+    # n-well over the n-tap ring
     set well [expr {$tap + $rule(well_over_tap)}]
     rect nwell [expr {-$column(nring) - $well}] [expr {$height(nring_bottom) - $well}] \
         [expr {$column(nring) + $well}] [expr {$height(nring_top) + $well}]
-    set clock [expr {max([reach clock_second_p], [reach clock_first_p]) + $rule(well_over_pdiff)}]
-    rect nwell -$clock $height(nring_top) $clock $height(well_top)
 
     # n-tap ring
     set x $column(nring)
@@ -865,21 +959,36 @@ proc ::strongarm::draw_rings {} {
 # Tail and input pair
 # ------------------------------------------------------------------------------
 
-# The tail's drain strips rise to a bus under the lower input row. Its gate
-# takes clock_internal from metal4 at two contacts, one pitch beyond its
-# outer strips on either side, rather than one on the axis, where the
-# contact's metal would face the crossing of the integration nodes.
+# The tail's drain is its middle strip, on the axis, and rises in local
+# interconnect to the lower row's axis strip. Its gate bar lies over it
+# and takes CLK at two contacts over its outer strips, one on either side.
 proc ::strongarm::draw_tail {} {
     variable rule
     variable height
+    variable column
     variable contact
-    set nets [nets_outward tail VSS tail]
+    set nets [nets_outward tail tail VSS]
     extend_net tail $nets VSS $height(pring_bottom)
-    extend_net tail $nets tail [expr {$height(bus) + $rule(li_half)}]
     set busy [lsearch -all -exact $nets tail]
-    set x [contact_x tail $busy [expr {2 * [strip tail end]}]]
+    foreach index $busy {
+        extend tail $index [get lower_left bottom]
+    }
+    set x [contact_x tail $busy [strip tail end]]
     bar tail 1 -$x $busy
     dict set contact tail [bar tail 1 $x $busy]
+
+    # A VSS screen in metal2 over the inputs' crossing, where one input's
+    # run passes nearer the tail's gate than the other's does, tied to the
+    # tail's supply strips
+    set y $height(run_upper)
+    set gap [expr {2 * $rule(li_half) + $rule(li_space)}]
+    set outer [expr {min(abs([strip lower_left 0]), abs([strip lower_right end]))}]
+    set reach [expr {$outer + $gap - 0.185 - 0.14 - $rule(m2_half)}]
+    wire m2 $rule(m2_half) -$reach $y $reach $y
+    foreach index [lsearch -all -exact $nets VSS] {
+        mcon [strip tail $index] $y
+        via1 [strip tail $index] $y
+    }
 }
 
 # Cross-quad: the lower row has INN on the left and INP on the right, the
@@ -904,100 +1013,87 @@ proc ::strongarm::outward {key indices} {
 proc ::strongarm::draw_input_pair {} {
     variable rule
     variable height
+    variable column
     variable contact
-    set low $height(track_low)
-    set high $height(track_high)
-    set middle [expr {($low + $high) / 2.0}]
     foreach key {lower_left lower_right upper_left upper_right} {
         set nets($key) [segment_nets $key]
     }
 
-    # Tail strips run down to the bus and up through the gap to the upper row.
-    foreach key {lower_left lower_right} {
-        foreach index [lsearch -all -exact $nets($key) tail] {
-            extend $key $index [expr {$height(bus) - $rule(li_half)}]
-            extend $key $index [get upper_left bottom]
-        }
+    # Tail. Each segment's tail strips are joined in local interconnect
+    # across the lower part of the row, and the axis strips of both rows
+    # join the segments and the tail's drain in one line on the axis.
+    foreach key {lower_left lower_right upper_left upper_right} {
+        set tails [lsearch -all -exact $nets($key) tail]
+        set y [expr {[lindex [span $key [lindex $tails 0]] 0] + $rule(li_half)}]
+        set xs [lsort -real [lmap index $tails {strip $key $index}]]
+        li_wire [lindex $xs 0] $y [lindex $xs end] $y
     }
-    set xs {}
-    set nets(tail) [nets_outward tail VSS tail]
-    foreach key {tail lower_left lower_right} {
-        foreach index [lsearch -all -exact $nets($key) tail] {
+    li_wire 0.0 [get lower_left top] 0.0 [get upper_left bottom]
+
+    # Drains. Each segment's drain strips are joined in metal1 across the
+    # upper part of the row. In the gap between the rows integration_n
+    # rises from its lower segment over the innermost drain to the low
+    # crossing height, runs to the axis in metal1 and on in metal2 to the
+    # riser column on the other side, and rises in metal2 over the upper
+    # segment, which it takes on the way, to the latch. integration_p makes
+    # the mirror image at the high crossing height, so that each node has
+    # as much metal1 and metal2 as the other: each node's rise in metal1
+    # and its riser in metal2 span both crossing heights, so that the two
+    # cross twice, each passing over the other once.
+    foreach key {lower_left lower_right upper_left upper_right} sign {-1 1 -1 1} {
+        set row [lindex [split $key _] 0]
+        set y $height(drains_$row)
+        set xs {}
+        foreach index [lsearch -all -glob $nets($key) integration_*] {
+            mcon [strip $key $index] $y
             lappend xs [strip $key $index]
         }
-    }
-    set xs [lsort -real $xs]
-    li_wire [lindex $xs 0] $height(bus) [lindex $xs end] $height(bus)
-
-    # Lower row drains rise to the low track. Upper row drains rise to the
-    # source bar, and the innermost of each segment also drops to the high
-    # track.
-    foreach key {lower_left lower_right} {
-        foreach index [lsearch -all -glob $nets($key) integration_*] {
-            extend $key $index [expr {$low + $rule(li_half)}]
-            mcon [strip $key $index] $low
+        if {$row eq "upper"} {
+            lappend xs [expr {$sign * $column(riser)}]
         }
+        set xs [lsort -real $xs]
+        wire m1 $rule(m1_half) [lindex $xs 0] $y [lindex $xs end] $y
     }
-    foreach key {upper_left upper_right} {
-        set drains [outward $key [lsearch -all -glob $nets($key) integration_*]]
-        foreach index $drains {
-            extend $key $index [expr {$height(source_bar) + 2 * $rule(li_half)}]
-        }
-        extend $key [lindex $drains 0] [expr {$high - $rule(li_half)}]
-        mcon [strip $key [lindex $drains 0]] $high
+    set top [expr {$height(source_bar) + $rule(li_half)}]
+    set low $height(cross_low)
+    set high $height(cross_high)
+    foreach sign {-1 1} cross [list $low $high] {
+        set drop [expr {$sign * $column(drop)}]
+        set riser [expr {-$sign * $column(riser)}]
+        wire m1 $rule(m1_half) $drop $height(drains_lower) $drop $high
+        wire m1 $rule(m1_half) $drop $cross 0.0 $cross
+        set other [expr {$cross == $low ? $high : $low}]
+        wire m1 $rule(m1_half) $drop $other [expr {$sign * $column(screen)}] $other
+        via1 0.0 $cross
+        wire m2 $rule(m2_half) 0.0 $cross $riser $cross
+        wire m2 $rule(m2_half) $riser $low $riser $top
+        via1 $riser $height(drains_upper)
+        stack $riser $top m2
     }
 
-    # Tracks. integration_n runs in metal1 from the lower left drains to the
-    # innermost upper right drain, stepping up on the axis; integration_p
-    # makes the mirror-image run and crosses over it in metal2. Each
-    # segment's piece runs from the crossing to its outermost drain in the
-    # lower row and its innermost drain in the upper row, and the pieces of
-    # integration_p start at a via, whose metal1 is taller than a contact's.
-    set reach $rule(crossing_reach)
-    set half $rule(m1_half)
-    wire m1 $half -$reach $low 0.0 $low 0.0 $high $reach $high
-    foreach key {lower_right upper_left lower_left upper_right} sign {1 -1 -1 1} \
-            y [list $low $high $low $high] pad {0.16 0.16 0.145 0.145} {
-        set drains [outward $key [lsearch -all -glob $nets($key) integration_*]]
-        set x1 [expr {$sign * $reach}]
-        set x2 [strip $key [lindex $drains [expr {[string match lower_* $key] ? "end" : 0}]]]
-        if {abs($x2 - $x1) < 0.5} {
-            rect m1 [expr {min($x1, $x2) - 0.13}] [expr {$y - $pad}] \
-                [expr {max($x1, $x2) + 0.13}] [expr {$y + $pad}]
-        } else {
-            wire m1 $half $x1 $y $x2 $y
-        }
+    # Magic couples facing edges of one layer across several um, and the
+    # first metal2 on the axis above and below the crossing would be one
+    # node's via. Pads of the tail on the axis strips, one over and one
+    # under the crossing, face the clock's metal2 instead.
+    set reach [expr {0.16 + 0.14 + 0.16}]
+    set wide [expr {$column(screen) - $rule(m1_half) - 0.14 + 0.07}]
+    foreach y [list [expr {$low - $reach}] [expr {$high + $reach}]] {
+        mcon 0.0 $y
+        via1 0.0 $y
+        rect m1 -$wide [expr {$y - 0.07}] $wide [expr {$y + 0.07}]
+        rect m2 -$wide [expr {$y - 0.07}] $wide [expr {$y + 0.07}]
     }
-    via1 $reach $low
-    via1 -$reach $high
-    wire m2 0.14 $reach $low $reach $middle -$reach $middle -$reach $high
-
-    # Screen over the crossing. The clock branches would couple to the
-    # metal2 step of integration_p more than to the metal1 of
-    # integration_n, even from beside the rows, so a VSS plate of metal4
-    # covers the crossing. It hangs from a spine on the axis, which comes up
-    # from the tail's middle strip, on VSS, below the input runs. A larger
-    # plate would add more to integration_p than the balance stub makes up
-    # for.
-    set margin $rule(screen_margin)
-    rect m4 [expr {-$reach - $margin}] [expr {$low - $margin}] \
-        [expr {$reach + $margin}] [expr {$high + $margin}]
-    set index [lsearch -exact $nets(tail) VSS]
-    stack [strip tail $index] $height(spine) m4
-    wire m4 $rule(m4_half) [strip tail $index] $height(spine) [strip tail $index] $low
 
     # Gate bars: the lower row's on its lower side, contacted beyond each
     # segment's outer strip, the upper row's on its upper side, over each
     # segment's outermost tail strip.
     set gap [expr {2 * $rule(li_half) + $rule(li_space)}]
     foreach key {lower_left lower_right} sign {-1 1} {
-        set busy [lsearch -all -exact $nets($key) tail]
         set outer [strip $key [lindex [outward $key [list 0 end]] end]]
-        dict set contact $key [bar $key -1 [expr {$outer + $sign * $gap}] $busy]
+        dict set contact $key [bar $key -1 [expr {$outer + $sign * $gap}] {0 end}]
     }
     foreach key {upper_left upper_right} {
-        set busy [lsearch -all -glob $nets($key) integration_*]
-        dict set contact $key [bar $key 1 [upper_contact_x $key] $busy]
+        dict set contact $key [bar $key 1 [upper_contact_x $key] {}]
     }
 
     draw_dummies
@@ -1011,8 +1107,6 @@ proc ::strongarm::draw_dummies {} {
     variable column
     variable height
     variable device
-    set gate [lindex [dict get $device output_n gates] 0]
-    set output_edge [expr {$column(output) + ([lindex $gate 1] - [lindex $gate 0]) / 2.0}]
     foreach row {lower upper} side {-1 1} {
         foreach end {left right} sign {-1 1} {
             set key ${row}_dummy_$end
@@ -1022,16 +1116,13 @@ proc ::strongarm::draw_dummies {} {
             set inner [expr {$sign < 0 ? [lindex $strips end] : [lindex $strips 0]}]
 
             # The lower dummies tie off under their gate contacts, clear of
-            # the row's own contacts; the upper ones keep their gate contacts
-            # clear of the output NMOS gate above.
+            # the row's own contacts, and the upper ones at theirs, under the
+            # output NMOS.
             set x [expr {abs($outer) + 0.44}]
             if {$row eq "lower"} {
                 set tie [expr {$y - 2 * $rule(li_half) - $rule(li_space) - $rule(li_half)}]
             } else {
                 set tie $y
-                if {$x - 0.135 < $output_edge + $rule(poly_space)} {
-                    set x [expr {$output_edge + $rule(poly_space) + 0.135}]
-                }
             }
             set x [expr {$sign * $x}]
             if {$row eq "lower"} {
@@ -1068,7 +1159,7 @@ proc ::strongarm::draw_inputs {} {
     set lane $column(lane)
     set upper $height(run_upper)
     set lower $height(run_lower)
-    set twist $rule(twist_reach)
+    set twist $column(twist)
     foreach sign {-1 1} upper_key {upper_left upper_right} lower_key {lower_right lower_left} {
         lassign [dict get $contact $upper_key] x y
         stack $x $y m1
@@ -1080,7 +1171,7 @@ proc ::strongarm::draw_inputs {} {
         stack $x $y m2
         wire m2 $rule(m2_half) $x $y $x $upper
         via2 $x $upper
-        wire m3 $rule(m3_half) $x $upper [expr {-$sign * $twist}] $upper
+        wire m3 0.165 $x $upper [expr {-$sign * $twist}] $upper
         via2 [expr {$sign * $lane}] $lower
     }
 
@@ -1243,17 +1334,6 @@ proc ::strongarm::draw_latch {} {
             lappend crossing $x
         }
 
-        # The metal2 step of integration_p where the integration nodes
-        # cross between the input rows gives it more capacitance than
-        # integration_n has. integration_n's reset connection runs on
-        # towards the output inverter by a stub of local interconnect to
-        # make up for it.
-        if {$side eq "n"} {
-            set x [tcl::mathfunc::max {*}[lmap index $reset_drains {strip $key $index}]]
-            set end [expr {min($x + $rule(balance_stub), \
-                $output_gate_x - 4 * $rule(li_half) - $rule(li_space))}]
-            li_wire $x $jog $end $jog
-        }
     }
 
     # Cross-coupling in metal1 over the tap strips, far enough from the
@@ -1263,6 +1343,7 @@ proc ::strongarm::draw_latch {} {
     # steps down to the lower height to cross the axis under latch_n.
     set low [expr {[contact_height latch_n_p 1] + 0.445}]
     set high [expr {[contact_height latch_p_p -1] - 0.445}]
+    set height(latch_high) $high
     set output [dict get $contact output_gate_p]
     set drain [dict get $contact drain_p]
     set far [dict get $contact gate_n]
@@ -1313,108 +1394,35 @@ proc ::strongarm::join_strips {key indices} {
 }
 
 # ------------------------------------------------------------------------------
-# Clock buffer
+# Clock
 # ------------------------------------------------------------------------------
 
-# The first inverter's PMOS and NMOS face each other across the n-well edge
-# and share one poly gate. clock_bar stays in local interconnect from their
-# drains to the second inverter's gate contacts beyond them, and the second
-# inverter's drains take clock_internal down a metal3 line on the axis to
-# the clock line over the reset switches. Two metal4 branches carry it on
-# from the clock line's ends to the tail gate.
+# CLK runs in metal4 on the axis, from the clock line over the reset
+# switches down to the tail, where it steps down on the axis to metal1 and
+# forks to the tail gate's two contacts. The landings on the axis face the
+# tail's VSS screen over the inputs' crossing below and a pad of the tail
+# above. Metal4 is two layers above the metal2 of the integration
+# nodes' crossing and three above the latch outputs' metal1, and the
+# crossings under it are mirror images but for the step between their
+# heights.
 proc ::strongarm::draw_clock {} {
     variable rule
-    variable column
     variable height
+    variable column
     variable contact
-
-    # Second inverter
-    foreach key {clock_second_p clock_second_n} supply {VDD VSS} side {1 -1} \
-            rail [list $height(nring_top) $height(pring_top)] {
-        set nets [nets_outward $key clock_internal $supply]
-        extend_net $key $nets $supply $rail
-        foreach index [lsearch -all -exact $nets clock_internal] {
-            stack [strip $key $index] [get $key y] m2
-            via2 [strip $key $index] [get $key y]
-        }
-        set first [expr {$key eq "clock_second_p" ? "clock_first_p" : "clock_first_n"}]
-        set wish [strip $first end]
-        dict set contact $key [bar $key $side [contact_x $key {} $wish]]
-    }
-
-    # First inverter: supply strip on the left, clock_bar on the right
-    foreach key {clock_first_p clock_first_n} supply {VDD VSS} second {clock_second_p clock_second_n} \
-            side {-1 1} {
-        set nets [nets_outward $key $supply clock_bar]
-        lassign [dict get $contact $second] x y
-        foreach index [lsearch -all -exact $nets clock_bar] {
-            set strip_x [strip $key $index]
-            extend $key $index $y
-            rect locali [expr {min($strip_x, $x) - $rule(li_half)}] [expr {$y - 0.17}] \
-                [expr {max($strip_x, $x) + $rule(li_half)}] [expr {$y + 0.17}]
-        }
-        set second_nets [nets_outward $second clock_internal $supply]
-        set target [strip $second [lindex [lsearch -all -exact $second_nets $supply] 0]]
-        set start [expr {$side < 0 ? [get $key bottom] : [get $key top]}]
-        set edge [expr {$side < 0 ? [get $second top] : [get $second bottom]}]
-        set jog [expr {$edge - $side * ([get $second overhang] + $rule(li_space) + $rule(li_half))}]
-        foreach index [lsearch -all -exact $nets $supply] {
-            set x [strip $key $index]
-            li_wire $x $start $x $jog $target $jog $target $edge
-        }
-    }
-    foreach index [lsearch -all -exact [nets_outward clock_first_p VDD clock_bar] clock_bar] {
-        extend clock_first_p $index [get clock_first_n bottom]
-    }
-
-    # CLK: the shared gate, contacted left of the strips in the n-well gap
-    set low [get clock_first_p top]
-    set high [get clock_first_n bottom]
-    foreach gate [get clock_first_p gates] {
-        lassign $gate a b
-        rect poly $a $low $b $high
-    }
-    set y [expr {($low + $high) / 2.0}]
-    set x [expr {[strip clock_first_p 0] - 2 * $rule(li_half) - $rule(li_space)}]
-    set gate [lindex [get clock_first_p gates] 0]
-    rect poly $x [expr {$y - 0.075}] [lindex $gate 1] [expr {$y + 0.075}]
-    gate_contact $x $y
-    mcon $x $y
-    set lane [expr {$x - 0.2}]
-    wire m1 $rule(m1_half) $x $y $lane $y
-    via1 $lane $y
-    wire m2 $rule(m2_half) $lane $y $lane $height(top)
-    set height(clock_pin) [expr {$height(top) - $rule(m2_half)}]
-    dict set contact clock_pin $lane
-
-    # clock_internal on the axis from the second inverter down to the clock
-    # line, and from the line's ends to the tail gate's two contacts in
-    # mirror-image branches of metal4. The branches come down over the
-    # n-tap ring's sides, away from the axis, where the integration nodes
-    # and the latch outputs cross, and from integration_n's reset stub.
     set y $height(clock_line)
     via2 0.0 $y
-    wire m3 $rule(m3_half) 0.0 $y 0.0 [get clock_second_n y]
+    via3 0.0 $y 1
     lassign [dict get $contact tail] x low
-    foreach side {p n} sign {-1 1} {
-        set start [lindex [dict get $contact reset_int_$side] 0]
-        set branch [expr {$sign * $column(nring)}]
-        via2 $start $y
-        via3 $start $y 1
-        stack [expr {$sign * $x}] $low m4
-        wire m4 $rule(m4_half) $start $y $branch $y $branch $low [expr {$sign * $x}] $low
+    wire m4 $rule(m4_half) 0.0 $y 0.0 $low
+    via3 0.0 $low 1
+    via2 0.0 $low
+    via1 0.0 $low
+    wire m1 $rule(m1_half) -$x $low $x $low
+    foreach side [list -$x $x] {
+        mcon $side $low
     }
-
-    # Metal1 on the n-tap ring's top under the buffer, tied to the ring,
-    # screens the latch outputs' crossing from the buffer's contacts above
-    # it. Without it the contacts' metal1 faces latch_n's run down the axis,
-    # and latch_n's run hides latch_p's.
-    set reach [expr {max([reach clock_second_p], [reach clock_second_n])}]
-    set y $height(nring_top)
-    rect m1 -$reach [expr {$y - $rule(tap_metal)}] $reach [expr {$y + $rule(tap_metal)}]
-    foreach x [list [expr {-$reach + 0.2}] [expr {$reach - 0.2}]] {
-        centered mcon $x $y 0.085 0.085
-    }
+    set height(clock_pin) $y
 }
 
 # ------------------------------------------------------------------------------
@@ -1466,7 +1474,15 @@ proc ::strongarm::build {} {
     pin INN  m3 $column(lane) [expr {$height(bottom) + $rule(m3_half)}]
     pin OUTP m1 {*}[dict get $contact output_p]
     pin OUTN m1 {*}[dict get $contact output_n]
-    pin CLK  m2 [dict get $contact clock_pin] $height(clock_pin)
+    pin CLK  m4 0.0 $height(clock_pin)
+
+    # Names of the internal nets
+    set y $height(drains_lower)
+    name integration_p m1 $column(drop) $y
+    name integration_n m1 -$column(drop) $y
+    name tail locali 0.0 [expr {([get lower_left top] + [get upper_left bottom]) / 2.0}]
+    name latch_p m1 [dict get $contact drain_p] $height(latch_high)
+    name latch_n m1 [dict get $contact drain_n] $height(latch_high)
 
     # Output
     save $cell

@@ -11,6 +11,13 @@ namespace eval ::compsize::measure {
     variable drops       {0.20 0.30 0.40 0.50 0.60 0.70 0.80 0.90 1.00 1.10 1.20}
     variable pairs       100
     variable seed        17
+
+    # Finger widths and lengths of the mismatch pairs, in um. The spread of a
+    # short, narrow finger is well above the Pelgrom law of a long one, so
+    # each geometry that a sized device can have is measured.
+    variable mismatch_fingers {0.42 1.00 1.50 2.00}
+    variable mismatch_lengths {0.15 0.18 0.20 0.25 0.30}
+    variable jobs             4
     variable boltzmann   1.380649e-23
 }
 
@@ -174,26 +181,31 @@ proc ::compsize::measure::corner_deck {kit corner} {
 # Mismatch deck
 # ------------------------------------------------------------------------------
 
-# Each instance draws its own mismatch, so one run gives many pairs.
-proc ::compsize::measure::mismatch_deck {kit} {
+# Each instance draws its own mismatch, so one run gives many pairs. Each
+# geometry runs in a deck of its own with a seed of its own, because
+# ngspice's time on a mismatch deck grows much faster than its device count.
+proc ::compsize::measure::mismatch_deck {kit finger length seed} {
     variable pairs
-    variable seed
     set nmos [dict get $kit nmos]
     set pmos [dict get $kit pmos]
-    set lmin [dict get $kit min_length]
     set vdd [dict get [dict get [dict get $kit corners] tt] vdd]
     set circuit [list "vsupply supply 0 $vdd" "vcm cm 0 [dict get $kit input_cm]"]
     set probes {}
+    set tag [mismatch_tag $finger $length]
     for {set k 0} {$k < 2 * $pairs} {incr k} {
-        lappend circuit [device mn$k supply cm 0 0 $nmos 1 0.5 1]
-        lappend circuit [device mp$k 0 0 supply supply $pmos 1 0.5 1]
-        lappend probes [probe $nmos mn$k vth] [probe $pmos mp$k vth]
+        lappend circuit [device mn${tag}_$k supply cm 0 0 $nmos $finger $length 1]
+        lappend circuit [device mp${tag}_$k 0 0 supply supply $pmos $finger $length 1]
+        lappend probes [probe $nmos mn${tag}_$k vth] [probe $pmos mp${tag}_$k vth]
     }
-    set text "* threshold mismatch of [dict get $kit name] at tt\n"
+    set text "* threshold mismatch of [dict get $kit name] at tt, $finger um by $length um\n"
     append text "[::compsize::ngspice::models $kit tt 1]\n.option seed=$seed\n.temp 27\n"
     append text [join $circuit \n]\n
     append text ".control\nset num_threads=1\nop\n[join $probes \n]\n.endc\n.end\n"
     return $text
+}
+
+proc ::compsize::measure::mismatch_tag {finger length} {
+    return [string map {. p} "${finger}_$length"]
 }
 
 # ------------------------------------------------------------------------------
@@ -287,28 +299,50 @@ proc ::compsize::measure::corner {kit corner folder} {
 
 proc ::compsize::measure::mismatch {kit folder} {
     variable pairs
+    variable seed
+    variable mismatch_fingers
+    variable mismatch_lengths
+    variable jobs
     set nmos [dict get $kit nmos]
     set pmos [dict get $kit pmos]
-    set values [::compsize::ngspice::values \
-        [::compsize::ngspice::run [mismatch_deck $kit] $folder mismatch]]
-    set result [dict create]
-    foreach {model type} [list $nmos n $pmos p] {
-        set sum 0.0
-        set squares 0.0
-        for {set k 0} {$k < $pairs} {incr k} {
-            set first [read_probe $values $model m$type[expr {2 * $k}] vth mismatch]
-            set second [read_probe $values $model m$type[expr {2 * $k + 1}] vth mismatch]
-            set difference [expr {$first - $second}]
-            set sum [expr {$sum + $difference}]
-            set squares [expr {$squares + $difference * $difference}]
+
+    # Runs
+    set runs {}
+    set geometries {}
+    set next $seed
+    foreach finger $mismatch_fingers {
+        foreach length $mismatch_lengths {
+            lappend runs [list [mismatch_deck $kit $finger $length $next] $folder mismatch_[mismatch_tag $finger $length]]
+            lappend geometries $finger $length
+            incr next
         }
-        set mean [expr {$sum / $pairs}]
-        set sigma [expr {sqrt(($squares - $pairs * $mean * $mean) / ($pairs - 1))}]
-        if {$sigma <= 0} {
-            ::compsize::fail "mismatch: the $type pairs show no threshold spread"
+    }
+    set logs [::compsize::ngspice::run_all $runs $jobs]
+
+    # Coefficients
+    set result [dict create avt_n {} avt_p {}]
+    foreach {finger length} $geometries log $logs {
+        set values [::compsize::ngspice::values $log]
+        set tag [mismatch_tag $finger $length]
+        foreach {model type} [list $nmos n $pmos p] {
+            set sum 0.0
+            set squares 0.0
+            for {set k 0} {$k < $pairs} {incr k} {
+                set first [read_probe $values $model m$type${tag}_[expr {2 * $k}] vth mismatch]
+                set second [read_probe $values $model m$type${tag}_[expr {2 * $k + 1}] vth mismatch]
+                set difference [expr {$first - $second}]
+                set sum [expr {$sum + $difference}]
+                set squares [expr {$squares + $difference * $difference}]
+            }
+            set mean [expr {$sum / $pairs}]
+            set sigma [expr {sqrt(($squares - $pairs * $mean * $mean) / ($pairs - 1))}]
+            if {$sigma <= 0} {
+                ::compsize::fail "mismatch: the $type pairs of $finger um by $length um show no threshold spread"
+            }
+
+            # Pelgrom coefficient of the pair difference, in V um
+            dict lappend result avt_$type $finger $length [expr {$sigma * sqrt($finger * $length)}]
         }
-        # Pairs of 1 um by 0.5 um, so A_VT is sigma times sqrt(0.5) in V um
-        dict set result avt_$type [expr {$sigma * sqrt(0.5)}]
     }
     return $result
 }

@@ -91,7 +91,11 @@ set ss_cold [dict replace $tt vdd 1.62 temp -40 gamma 0.9 \
 set ff_hot  [dict replace $tt vdd 1.98 temp 125 gamma 1.5 \
     on_n {id 700e-6 gm 800e-6 cgg 0.7e-15} on_p {id 280e-6 gm 350e-6 cgg 1.4e-15}]
 
-# Pelgrom coefficients in V um
-set mismatch {avt_n 5e-3 avt_p 6e-3}
+# Pelgrom coefficients in V um, rows of finger width, length and
+# coefficient, the same at every geometry so that the hand sums stay short
+set mismatch {
+    avt_n {0.42 0.15 5e-3  0.42 0.30 5e-3  10.0 0.15 5e-3  10.0 0.30 5e-3}
+    avt_p {0.42 0.15 6e-3  0.42 0.30 6e-3  10.0 0.15 6e-3  10.0 0.30 6e-3}
+}
 
 set quantities [dict create tt $tt ss_cold $ss_cold ff_hot $ff_hot mismatch $mismatch]
