@@ -799,6 +799,12 @@ namespace eval ::compsize::strongarm {
     # in the evaluation case, about t_amp / C_int of the cell
     variable hold_resistance 5e3
 
+    # Capacitance on each integration node in the evaluation case, about
+    # the wiring of the drawn cell. On the bare nodes of the direct-clocked
+    # schematic ngspice's time step collapses on an integration node in
+    # most runs of that case.
+    variable hold_load 2e-15
+
     # Latch outputs and integration nodes, by their nets in the cell
     variable latch_nets       {latch_p latch_n}
     variable integration_nets {integration_p integration_n}
@@ -817,6 +823,7 @@ namespace eval ::compsize::strongarm {
 # at VSS, so that the reset switches conduct and the tail does not.
 proc ::compsize::strongarm::noise_cases {context} {
     variable hold_resistance
+    variable hold_load
     dict with context {}
     set common [list [list pin VDD $vdd] [list pin INP $input_cm] [list pin INN $input_cm] \
         [list load OUTP $load] [list load OUTN $load]]
@@ -826,6 +833,7 @@ proc ::compsize::strongarm::noise_cases {context} {
             [list pin CLK $vdd] \
             [list hold integration_p $vdd $hold_resistance] \
             [list hold integration_n $vdd $hold_resistance] \
+            [list load integration_p $hold_load] [list load integration_n $hold_load] \
             [list pin latch_p $vdd] [list pin latch_n $vdd]]] {integration_p integration_n} noise] \
         regeneration [list [concat $common [list \
             [list pin CLK $vdd] \

@@ -157,7 +157,7 @@ test schematic-2.1 {the netlist holds every device of the sizes with its W, L an
         }
     }
     list [dict size $devices] $problems
-} -result {19 {}}
+} -result {15 {}}
 
 test schematic-2.2 {every device sits on the nets of the StrongARM} -body {
     set devices [dict get [parse $reference] devices]

@@ -9,10 +9,10 @@ set   kit   sky130
 # Device sizes in um, w being the total width over nf fingers
 #   role                     w        l      nf
 set size(tail)               {w 3.500   l 0.15  nf 2}
-set size(input)              {w 20.040  l 0.15  nf 12}
-set size(latch_n)            {w 1.500   l 0.15  nf 2}
-set size(latch_p)            {w 1.500   l 0.15  nf 2}
+set size(input)              {w 12.000  l 0.25  nf 8}
+set size(latch_n)            {w 2.000   l 0.15  nf 2}
+set size(latch_p)            {w 2.000   l 0.15  nf 2}
 set size(reset_integration)  {w 0.500   l 0.15  nf 1}
 set size(reset_latch)        {w 0.500   l 0.15  nf 1}
-set size(output_n)           {w 0.690   l 0.15  nf 1}
-set size(output_p)           {w 1.370   l 0.15  nf 1}
+set size(output_n)           {w 0.670   l 0.15  nf 1}
+set size(output_p)           {w 1.340   l 0.15  nf 1}

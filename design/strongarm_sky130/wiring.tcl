@@ -4,11 +4,11 @@
 # ==============================================================================
 
 # Wiring in fF of each net to every other net, its devices left out
-set wiring(integration_p)  2.801
-set wiring(integration_n)  2.796
-set wiring(latch_p)        2.705
-set wiring(latch_n)        2.703
-set wiring(tail)           3.268
-set wiring(CLK)            3.497
-set wiring(OUTP)           0.668
-set wiring(OUTN)           0.668
+set wiring(integration_p)  2.324
+set wiring(integration_n)  2.320
+set wiring(latch_p)        2.617
+set wiring(latch_n)        2.613
+set wiring(tail)           2.690
+set wiring(CLK)            3.563
+set wiring(OUTP)           0.573
+set wiring(OUTN)           0.573

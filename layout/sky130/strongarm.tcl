@@ -53,6 +53,7 @@ namespace eval ::strongarm {
         contact_split    0.13
         cross_step       0.46
         cross_clear      0.20
+        track_offset     0.22
     }
 }
 
@@ -297,12 +298,27 @@ namespace eval ::strongarm {
         return $found
     }
 
-    # The kit's generator draws the device into its own cell with local
+    # The kit's generator draws the device into the named cell with local
     # interconnect on every strip and no metal, gate contact or guard ring.
     # min_allc is 0 because the generator would otherwise alternate gate
-    # contacts on short fingers. A finger is centred on the origin, so its
-    # width must be a whole number of 0.01 um for both edges to lie on the
-    # 0.005 um grid.
+    # contacts on short fingers.
+    proc generate {name kind parameters} {
+        load $name
+        box values 0 0 0 0
+        if {$kind eq "n"} {
+            sky130::sky130_fd_pr__nfet_01v8_draw \
+                [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters]
+        } else {
+            sky130::sky130_fd_pr__pfet_01v8_draw \
+                [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] $parameters]
+        }
+    }
+
+    # A finger is centred on the origin, so its width must be a whole number
+    # of 0.01 um for both edges to lie on the 0.005 um grid. A device whose
+    # contacts are split is read from a draft cell and then drawn and saved
+    # once, because Magic writes an out-of-date timestamp into the parent
+    # for a cell saved twice within one second.
     proc draw_device {name kind finger_width length fingers {spans {}}} {
         set steps [expr {round($finger_width / 0.01)}]
         if {abs($finger_width - $steps * 0.01) > 1e-6} {
@@ -318,24 +334,25 @@ namespace eval ::strongarm {
         set parameters [dict create w $finger_width l $length nf $fingers m 1 \
             guard 0 topc 0 botc 0 min_allc 0 viagate 0 viasrc 0 viadrn 0 \
             diffcov 100 full_metal 1]
-        load $name
-        box values 0 0 0 0
         if {$kind eq "n"} {
-            sky130::sky130_fd_pr__nfet_01v8_draw \
-                [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters]
             set gate_layer nmos
             set contact_layer ndiffc
             set diffusion_layer ndiff
         } else {
-            sky130::sky130_fd_pr__pfet_01v8_draw \
-                [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] $parameters]
             set gate_layer pmos
             set contact_layer pdiffc
             set diffusion_layer pdiff
         }
-        save $name
-        set shapes [read_layers $name.mag \
+        set draft [expr {$spans eq {} ? $name : "${name}_draft"}]
+        generate $draft $kind $parameters
+        save $draft
+        set shapes [read_layers $draft.mag \
             [list $gate_layer $contact_layer $diffusion_layer locali]]
+        if {$draft ne $name} {
+            file delete $draft.mag
+            generate $name $kind $parameters
+            cellname delete $draft
+        }
 
         set gates {}
         foreach shape [dict get $shapes $gate_layer] {
@@ -859,10 +876,10 @@ proc ::strongarm::plan_rows {} {
     place output_n_p output_n -$column(output) $bottom
     place output_n_n output_n $column(output) $bottom
 
-    # Ring gap: the p-tap strip closing the NMOS ring, then the n-tap ring
+    # Ring gap: the n-tap ring's lower side alone, one contact reach over
+    # the NMOS core and under the PMOS core
     set reach [expr {$rule(contact_reach) + $rule(li_space) + $rule(tap_half)}]
-    set height(pstrip) [expr {$top + $reach}]
-    set height(nring_bottom) [expr {$height(pstrip) + $rule(ring_to_ring)}]
+    set height(nring_bottom) [expr {$top + $reach}]
     set bottom [expr {$height(nring_bottom) + $reach}]
     place latch_p_p latch_p -$column(latch) $bottom
     place latch_p_n latch_p $column(latch) $bottom
@@ -912,11 +929,10 @@ proc ::strongarm::upper_contact_x {key} {
 # Rings
 # ------------------------------------------------------------------------------
 
-# The p-tap ring round the cell is closed round the NMOS core by a p-tap
-# strip, and the n-tap ring closes round the PMOS core. The strips between
-# the cores carry no metal1, because the latch outputs run over them in
-# metal1, and the n-tap ring's top carries none outside the clock buffer's
-# screen, to keep it off the clock line under it.
+# The p-tap ring closes round the whole cell and the n-tap ring round the
+# PMOS core. No p-tap strip parts the cores, because every line that
+# crosses between them would grow by a ring spacing. The n-tap ring's lower
+# side, which the latch lines cross, and its top carry no metal1.
 proc ::strongarm::draw_rings {} {
     variable rule
     variable column
@@ -943,15 +959,14 @@ proc ::strongarm::draw_rings {} {
             [expr {$height(nring_top) + $tap}]
     }
 
-    # p-tap ring and strip
+    # p-tap ring
     set x $column(pring)
     foreach y [list $height(pring_bottom) $height(pring_top)] {
         tap_strip p [expr {-$x - $tap}] $y [expr {$x + $tap}] $y
     }
-    tap_strip p -$x $height(pstrip) $x $height(pstrip) {} 0 $cuts
     foreach side [list -$x $x] {
         tap_strip p $side [expr {$height(pring_bottom) - $tap}] $side \
-            [expr {$height(pring_top) + $tap}] [list $height(pstrip)]
+            [expr {$height(pring_top) + $tap}]
     }
 }
 
@@ -1336,13 +1351,13 @@ proc ::strongarm::draw_latch {} {
 
     }
 
-    # Cross-coupling in metal1 over the tap strips, far enough from the
-    # contact rows for the contact pads to stand apart. Both latch outputs
-    # run out to their output inverters at the upper height, where they pass
-    # under the gates of the integration reset switches alike; latch_p then
-    # steps down to the lower height to cross the axis under latch_n.
-    set low [expr {[contact_height latch_n_p 1] + 0.445}]
-    set high [expr {[contact_height latch_p_p -1] - 0.445}]
+    # Cross-coupling in metal1 on two tracks, one either side of the n-tap
+    # strip and clear of its local interconnect. Both latch outputs run out
+    # to their output inverters on the upper track, where they pass under
+    # the gates of the integration reset switches alike. latch_p then steps
+    # down to the lower track to cross the axis under latch_n.
+    set low [expr {$height(nring_bottom) - $rule(track_offset)}]
+    set high [expr {$height(nring_bottom) + $rule(track_offset)}]
     set height(latch_high) $high
     set output [dict get $contact output_gate_p]
     set drain [dict get $contact drain_p]
