@@ -84,7 +84,7 @@ The capacitance of a node is the extracted wiring, its capacitance to substrate 
      - 0.738
      - 0.0991
 
-The cell of this release still has a two-inverter clock buffer from the CLK pin. Its output drives the tail and the four reset switches, so it is the clock net that the coupling check bounds. The couplings of CLK itself and of the buffer's middle net to the pairs are not bounded. After the redesign in which CLK drives the tail and the reset switches directly, the clock net is CLK.
+In the direct-clocked cell the CLK pin drives the tail and the four reset switches, so CLK is the clock net that the coupling check bounds. In the first cell a two-inverter clock buffer drove them, and its output was the clock net.
 
 4. Planted cases
 ----------------
@@ -150,8 +150,10 @@ The centroid, wire and edit cases each sit just past or just inside their bound,
 
 ``layout-5.1`` sums the capacitance of integration_p by hand from the extraction's own lines, in Tcl and apart from the check's Python, and requires the check's figure within 0.2 %. ``layout-5.2`` runs ngspice on the kit's models and takes the zero-bias junction capacitance per area and per perimeter from the drain capacitance of devices with a 10 um² drain and with 100 um more perimeter. The models take the perimeter with the gate edge in it, so the reference device has a perimeter equal to its width. The check's coefficients must agree within 2 %.
 
-6. Layout of this release
--------------------------
+6. Layout of the first cell
+---------------------------
+
+This section describes the layout of the first cell, with its clock buffer, as the check found it in the runs named below. The redrawn direct-clocked cell, its floorplan and its check figures are in the note Direct clock and wiring budget of strongarm_sky130.
 
 The layout generator draws each input row as two half rows, one per input, placed by one line each, with their inner strips meeting on the axis. The drawn geometry of the pair is the same as that of the single-row generator before it, which a per-layer XOR of the two flattened layouts confirmed.
 
@@ -283,6 +285,6 @@ The check is written for the StrongARM of this release, and the limits below are
 
 * The roles are those of the StrongARM with output inverters. The preamplifier cell needs roles of its own, and the check fails on it until they exist, because its devices cannot be assigned.
 * The extraction is Magic's typical style only. The balance at the high and low passives of the corners is not checked, but it scales alike on both halves of a mirror-image cell.
-* The junction coefficients are taken at zero bias and tt. The couplings of CLK and of the clock buffer's middle net to the pairs are not bounded, as section 3 says.
+* The junction coefficients are taken at zero bias and tt.
 * Only the line kinds of a flat extraction of this cell are parsed. A line of any other kind, such as one that joins two labels of one net, ends the check with an error and must be taught to the parser before the check can pass.
 * A ring is recognised by a hole of one merged tap polygon. Two rings that touch would merge into one polygon, which still has a hole round each core, so each core is still judged by its own hole.

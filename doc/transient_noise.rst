@@ -82,7 +82,7 @@ The three static cases of the table below tie the sources to ``.noise`` and to k
      - one integration node
      - kT/C, C read at 1 GHz
 
-Two cases differ from the plan's table, because the plan's would have tested nothing useful. The plan holds the integration nodes at VDD less the latch threshold in the regeneration case. There both latch pairs conduct 4.5 nA at tt on the schematic, a node bandwidth of a few MHz, and the transient of a 1 mV decision shows the latch PMOS joining only when the integration nodes have fallen a PMOS threshold further, to about 0.25 V at tt. The case holds them there, or at VSS where the two thresholds exceed VDD, as at ss_cold. The bridge across the latch outputs leaves the latch the conductance of one side's transconductance, so that the case is stable and its bandwidth that of regeneration. The reset case holds the internal clock at VSS, because the clock buffer's noise would otherwise reach the integration node through the reset switches' gates.
+Two cases differ from the plan's table, because the plan's would have tested nothing useful. The plan holds the integration nodes at VDD less the latch threshold in the regeneration case. There both latch pairs conduct 4.5 nA at tt on the schematic, a node bandwidth of a few MHz, and the transient of a 1 mV decision shows the latch PMOS joining only when the integration nodes have fallen a PMOS threshold further, to about 0.25 V at tt. The case holds them there, or at VSS where the two thresholds exceed VDD, as at ss_cold. The bridge across the latch outputs leaves the latch the conductance of one side's transconductance, so that the case is stable and its bandwidth that of regeneration. The reset case holds CLK at VSS, so that the reset switches conduct and the tail does not. The evaluation case loads each integration node with 2 fF, about the wiring of the drawn cell, because on the bare nodes of the direct-clocked schematic ngspice's time step collapsed on an integration node in four of six runs of that case at tt. The first cell's schematic with its clock buffer ran clean in three of three, and the direct-clocked schematic with the 2 fF loads in seven of seven.
 
 4. Sample interval
 ------------------

@@ -10,6 +10,9 @@ lappend auto_path [file join $root lib]
 package require compsize
 source [file join $root intent strongarm.tcl]
 
+# The equations see the cell with the wiring budget as its allowance
+set ::compsize::strongarm::wiring [::compsize::strongarm::node_wiring $::compsize::strongarm::wiring_budget]
+
 # ------------------------------------------------------------------------------
 # Fixtures
 # ------------------------------------------------------------------------------

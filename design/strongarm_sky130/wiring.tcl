@@ -4,11 +4,11 @@
 # ==============================================================================
 
 # Wiring in fF of each net to every other net, its devices left out
-set wiring(integration_p)  2.324
-set wiring(integration_n)  2.320
-set wiring(latch_p)        2.617
-set wiring(latch_n)        2.613
-set wiring(tail)           2.690
-set wiring(CLK)            3.563
-set wiring(OUTP)           0.573
-set wiring(OUTN)           0.573
+set wiring(integration_p)  2.423
+set wiring(integration_n)  2.420
+set wiring(latch_p)        2.594
+set wiring(latch_n)        2.590
+set wiring(tail)           2.826
+set wiring(CLK)            3.644
+set wiring(OUTP)           0.574
+set wiring(OUTN)           0.574

@@ -1,6 +1,6 @@
 # compsize
 
-compsize sizes the clocked comparators inside SAR ADCs. It reads a target, derives device sizes from design equations written as Tcl procedures, writes the sized cell as an xschem schematic and symbol, writes ngspice benches, runs them, and reports the predicted figures against the simulated ones. A Magic generator draws the sized cell for layout. The first cell is strongarm_sky130, a StrongARM latch with its own clock buffer and output inverters on SKY130.
+compsize sizes the clocked comparators inside SAR ADCs. It reads a target, derives device sizes from design equations written as Tcl procedures, writes the sized cell as an xschem schematic and symbol, writes ngspice benches, runs them, and reports the predicted figures against the simulated ones. A Magic generator draws the sized cell for layout. The first cell is strongarm_sky130, a StrongARM latch with output inverters on SKY130, whose CLK pin drives the tail and the reset switches directly.
 
 ## 1. Getting started
 
@@ -11,7 +11,7 @@ A designer on a fresh machine runs two commands from the project's root.
 | `make` | Sizes the default target `targets/strongarm_sky130.tcl`, writes the schematic, symbol and benches, saves them into `design/` and `benches/`, simulates the benches on the schematic at every corner and prints a table of predicted against simulated figures. |
 | `make test` | Runs every test suite. The last line reads `N passed, N failed`. |
 
-Other targets are `make views` (every generated view, into `build/` only, as CI builds them), `make save` (those views copied into `design/` and `benches/`), `make layout` (the GDS in `build/layout/`), `make check-layout` (the project's layout check of every built layout) and `make signoff`. After a sign-off run, `tclsh bin/compsize costs build/signoff/strongarm_sky130` prints the ngspice starts and seconds of each bench and corner.
+Other targets are `make views` (every generated view, into `build/` only, as CI builds them), `make save` (those views copied into `design/` and `benches/`), `make layout` (the GDS in `build/layout/`), `make check-layout` (the project's layout check of every built layout), `make wiring` and `make signoff`. `make wiring` runs `tclsh bin/compsize wiring strongarm_sky130` on the layout's extraction, prints the wiring of each net against its budget and writes `design/strongarm_sky130/wiring.tcl`, which the size step reads as the wiring allowance of the drawn cell. It runs outside CI, after a layout build. The size step also reads `design/strongarm_sky130/corrections.tcl`, the ratios of simulated to predicted figures from a named sign-off run, so that it stays a function of committed files. The design and its figures are in the note Direct clock and wiring budget of strongarm_sky130 in `doc/`. After a sign-off run, `tclsh bin/compsize costs build/signoff/strongarm_sky130` prints the ngspice starts and seconds of each bench and corner.
 
 The noise bench is a command that `signoff` runs at each corner, `tclsh bin/compsize noise-bench build/benches/strongarm_sky130/noise.tcl`. It gives every MOSFET of the netlist it is handed a trnoise-driven channel-noise source, calibrated at three static cases with `.noise` and `.op`, and fits the input-referred sigma to 576 noisy decisions. On the schematic it runs through `signoff sim signoff/strongarm_sky130.toml noise --corner tt --schematic`. `tclsh bin/compsize noise-checks SETTINGS NETLIST CORNER INTERVAL FOLDER` runs the three static checks of the sources at one trnoise sample interval. The method and its figures are in `doc/transient_noise.rst`.
 
@@ -30,7 +30,7 @@ The folders follow the data flow from target to signed-off cell.
 | `intent/` | Topologies with their sizing equations |
 | `kits/sky130/` | Device names, model sections, corners and grid of the kit |
 | `targets/` | One target per cell |
-| `design/CELL/` | Generated sizes, schematic and symbol |
+| `design/CELL/` | Generated sizes, schematic, symbol and extracted wiring, and the corrections |
 | `benches/CELL/` | Generated ngspice benches |
 | `layout/sky130/` | Magic layout generators |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
