@@ -751,7 +751,8 @@ proc ::strongarm::plan_columns {} {
     # The integration nodes rise in metal2 from their crossing over the upper
     # row to the latch, over the outermost drain strip of a segment. Where a
     # segment has only one, each node's riser stands over the other's rise
-    # in metal1 between the crossing heights.
+    # in metal1 between the crossing heights. The screens in metal1 and
+    # metal2 at the crossing end one spacing from the vias on the axis.
     set pitch [expr {[lindex $strips 1] - [lindex $strips 0]}]
     set drains {}
     for {set index 1} {$index < [llength $strips]} {incr index 2} {
@@ -1055,6 +1056,16 @@ proc ::strongarm::draw_input_pair {} {
     # as much metal1 and metal2 as the other: each node's rise in metal1
     # and its riser in metal2 span both crossing heights, so that the two
     # cross twice, each passing over the other once.
+    #
+    # Each node also runs a screen in metal1 from its rise and one in
+    # metal2 from its riser at the other node's crossing height, in to the
+    # vias on the axis. The vias' metal2 takes the shape of their metal1,
+    # so that both screens end in one column. Seen from above or below,
+    # each side of the axis then shows metal of one node at both heights,
+    # and the two sides are mirror images. Magic's extraction couples an
+    # edge to metal up to 8 um away, and without the metal2 screens the
+    # clock line over the reset switches would reach integration_p's run
+    # on its side but not integration_n's, which lies lower.
     foreach key {lower_left lower_right upper_left upper_right} sign {-1 1 -1 1} {
         set row [lindex [split $key _] 0]
         set y $height(drains_$row)
@@ -1079,8 +1090,11 @@ proc ::strongarm::draw_input_pair {} {
         wire m1 $rule(m1_half) $drop $cross 0.0 $cross
         set other [expr {$cross == $low ? $high : $low}]
         wire m1 $rule(m1_half) $drop $other [expr {$sign * $column(screen)}] $other
-        via1 0.0 $cross
+        centered m1 0.0 $cross 0.13 0.16
+        centered m2 0.0 $cross 0.13 0.16
+        centered via1 0.0 $cross 0.13 0.13
         wire m2 $rule(m2_half) 0.0 $cross $riser $cross
+        wire m2 $rule(m2_half) $riser $other [expr {-$sign * $column(screen)}] $other
         wire m2 $rule(m2_half) $riser $low $riser $top
         via1 $riser $height(drains_upper)
         stack $riser $top m2
@@ -1089,14 +1103,18 @@ proc ::strongarm::draw_input_pair {} {
     # Magic couples facing edges of one layer across several um, and the
     # first metal2 on the axis above and below the crossing would be one
     # node's via. Pads of the tail on the axis strips, one over and one
-    # under the crossing, face the clock's metal2 instead.
+    # under the crossing, face the clock's metal2 instead. Their metal2
+    # reaches out to the ends of the metal2 screens to cover the gaps
+    # beside the vias, where one node would be seen at one height and the
+    # other node at the other.
     set reach [expr {0.16 + 0.14 + 0.16}]
     set wide [expr {$column(screen) - $rule(m1_half) - 0.14 + 0.07}]
+    set wide_m2 [expr {$column(screen) - $rule(m2_half)}]
     foreach y [list [expr {$low - $reach}] [expr {$high + $reach}]] {
         mcon 0.0 $y
         via1 0.0 $y
         rect m1 -$wide [expr {$y - 0.07}] $wide [expr {$y + 0.07}]
-        rect m2 -$wide [expr {$y - 0.07}] $wide [expr {$y + 0.07}]
+        rect m2 -$wide_m2 [expr {$y - 0.07}] $wide_m2 [expr {$y + 0.07}]
     }
 
     # Gate bars: the lower row's on its lower side, contacted beyond each
@@ -1415,11 +1433,12 @@ proc ::strongarm::join_strips {key indices} {
 # CLK runs in metal4 on the axis, from the clock line over the reset
 # switches down to the tail, where it steps down on the axis to metal1 and
 # forks to the tail gate's two contacts. The landings on the axis face the
-# tail's VSS screen over the inputs' crossing below and a pad of the tail
+# tail's VSS screen over the inputs' crossing below and a stack of the tail
 # above. Metal4 is two layers above the metal2 of the integration
 # nodes' crossing and three above the latch outputs' metal1, and the
 # crossings under it are mirror images but for the step between their
-# heights.
+# heights and the vias on the axis, which the tail's pads and stack hide
+# from the clock's lower layers.
 proc ::strongarm::draw_clock {} {
     variable rule
     variable height
@@ -1437,6 +1456,18 @@ proc ::strongarm::draw_clock {} {
     foreach side [list -$x $x] {
         mcon $side $low
     }
+
+    # Tail stack over the lower landing. Magic couples an edge of metal3 to
+    # metal2 up to 8 um beyond it unless other metal3 stands between, and
+    # from the landing the integration node that crosses lower is the
+    # nearer. A stack on the tail's axis strip ends in metal3 one spacing
+    # over the landing, and its metal1 hides the gaps beside the crossing's
+    # vias from the fork as far out as the metal1 screens.
+    set stack [expr {$low + 2 * 0.245 + 0.3}]
+    stack 0.0 $stack m3
+    set wide [expr {$column(screen) - $rule(m1_half)}]
+    rect m1 -$wide [expr {$stack - $rule(m1_half)}] $wide [expr {$stack + $rule(m1_half)}]
+
     set height(clock_pin) $y
 }
 
