@@ -31,7 +31,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - high
      - With the common mode following the ss_cold supply to 0.81 V, the input pair sat at its threshold and the first cell took 683 ps from the CLK pin. A wider tail barely helped.
      - The benches hold the common mode at 0.90 V from a clean reference at every corner, and time is taken from the CLK pin. The sizing first sets the pair from its ss_cold current at that common mode.
-     - The delay bench at ss_cold in ``signoff run`` (step 1), where the row stands open at 673.6 ps after extraction. The sizing tests belong to step 4, and the tracking crossing to step 6.
+     - The delay bench at ss_cold in ``signoff run``, where the direct-clocked cell meets the row at 585.4 ps after extraction, as the note on the direct clock records. The sizing tests belong to step 4, and the tracking crossing to step 6.
    * - 2
      - Transient noise left out the latch and reset noise.
      - high
@@ -73,7 +73,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - medium
      - The first cell drew 72 fJ at tt in its clock buffer, tail gate and reset gates against 20 fJ budgeted.
      - The CLK pin drives the tail and reset gates directly. The energy equation counts the CLK pin as its driver pays it, from the gates of the tail and resets, their gate-drain overlap and the CLK wiring, together with the refill of the pair's channels and tail node and the overlap of tail and resets on the clock edges. The sizing holds the CLK pin within 20 fF.
-     - The energy row at tt in ``signoff run`` (step 1), where it stands open at 287.7 fJ after extraction, with 29.4 fF of layout wiring. The sizing report belongs to step 4.
+     - The energy row at tt in ``signoff run``, where the direct-clocked cell meets it at 220.9 fJ after extraction, and ``equations-4.3``, ``equations-9.1`` and ``equations-9.3`` in ``tests/equations.test`` (the CLK pin, the energy and its overlap term against hand sums). The sizing report belongs to step 4.
    * - 9
      - The offset and noise margins lay inside their measurement error.
      - medium
@@ -85,7 +85,7 @@ The ten faults of the first review are listed in the table below. A cover that n
      - high
      - Halving the tail of the first cell added only 24 ps to 90 ps at ss_cold, less than the margin to the limit.
      - The sizing step predicts the ss_cold decision time with the tail halved and prints it.
-     - The size step's line for the tail halved, and the half_tail entry of ``signoff run``. The fault fails decision_time, but so does the cell with the full tail, so the catch proves nothing until decision_time is met with the full tail. The figures are in the note on the layout check. The prediction in the sizing report belongs to step 4.
+     - The size step's line for the tail halved, and the half_tail entry of ``signoff run``. The direct-clocked cell meets decision_time with its full tail, 585.4 ps at ss_cold, and fails it with half the tail, 711.65 ps against 717 ps predicted, as the note on the direct clock records. The prediction in the sizing report belongs to step 4.
 
 3. Cases from the second review of the plan
 -------------------------------------------

@@ -25,12 +25,12 @@ set runs             4
 set jobs             4
 
 # Equations at each corner, in V
-set predicted(tt)            0.000521
+set predicted(tt)            0.000605
 set latch_threshold(tt)      0.890026
 set pmos_threshold(tt)       0.655522
-set predicted(ss_cold)       0.000345
+set predicted(ss_cold)       0.000403
 set latch_threshold(ss_cold) 0.948029
 set pmos_threshold(ss_cold)  0.856054
-set predicted(ff_hot)        0.000776
+set predicted(ff_hot)        0.000885
 set latch_threshold(ff_hot)  0.808711
 set pmos_threshold(ff_hot)   0.380874

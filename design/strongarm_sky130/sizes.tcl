@@ -9,7 +9,7 @@ set   kit   sky130
 # Device sizes in um, w being the total width over nf fingers
 #   role                     w        l      nf
 set size(tail)               {w 3.500   l 0.15  nf 2}
-set size(input)              {w 16.000  l 0.18  nf 8}
+set size(input)              {w 12.000  l 0.25  nf 8}
 set size(latch_n)            {w 2.000   l 0.15  nf 2}
 set size(latch_p)            {w 2.000   l 0.15  nf 2}
 set size(reset_integration)  {w 0.500   l 0.15  nf 1}

@@ -4,11 +4,11 @@
 # ==============================================================================
 
 # Wiring in fF of each net to every other net, its devices left out
-set wiring(integration_p)  2.501
-set wiring(integration_n)  2.497
-set wiring(latch_p)        2.594
-set wiring(latch_n)        2.590
-set wiring(tail)           3.061
-set wiring(CLK)            3.728
-set wiring(OUTP)           0.574
-set wiring(OUTN)           0.574
+set wiring(integration_p)  2.411
+set wiring(integration_n)  2.407
+set wiring(latch_p)        2.618
+set wiring(latch_n)        2.614
+set wiring(tail)           2.928
+set wiring(CLK)            3.647
+set wiring(OUTP)           0.573
+set wiring(OUTN)           0.573
