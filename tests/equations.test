@@ -793,6 +793,10 @@ test equations-15.4 {a correction that is no number fails} -body {
     refusal {allowances_of garbled} {input_noise number}
 } -result {}
 
+test equations-15.6 {a correction under a name that no equation has fails} -body {
+    refusal {allowances_of unknown_key} {noise input_noise}
+} -result {}
+
 test equations-15.5 {the figures scale decision time, energy and noise by their corrections} -setup {
     set saved $::compsize::strongarm::corrections
     set ::compsize::strongarm::corrections {decision_time 0.9 energy 1.1 input_noise 0.5}

@@ -175,6 +175,11 @@ proc ::compsize::size::allowances {topology design_folder} {
     set values {}
     if {[file exists $path]} {
         set values [::compsize::read_values $path]
+        foreach name [dict keys $values] {
+            if {$name ni [lmap row [dict keys $corrections] {string cat correction($row)}]} {
+                ::compsize::fail "$path: $name is no correction of [join [dict keys $corrections] {, }]"
+            }
+        }
     } else {
         lappend notes "no corrections in $path, so every equation stands uncorrected"
     }

@@ -317,6 +317,11 @@ proc ::compsize::wiring::text {cell wiring} {
 proc ::compsize::wiring::read {path nets} {
     variable number
     set values [::compsize::read_values $path]
+    foreach name [dict keys $values] {
+        if {$name ni [lmap net $nets {string cat wiring($net)}]} {
+            ::compsize::fail "$path: $name is not the wiring of a budget net"
+        }
+    }
     set wiring [dict create]
     foreach net $nets {
         if {![dict exists $values wiring($net)]} {
