@@ -253,9 +253,10 @@ test wiring-3.4 {the reader fails on a figure that is not a number} -body {
 } -result {1 {reader/not_a_number.tcl: wiring(CLK) = '2.943fF' is not a number}}
 
 test wiring-3.6 {the reader fails on a net that has no budget} -body {
-    set path [file join $cases reader unknown_net.tcl]
-    list [catch {::compsize::wiring::read $path $nets} message] [string map [list $cases/ {}] $message]
-} -result {1 {reader/unknown_net.tcl: wiring(clock_internal) is not the wiring of a budget net}}
+    set path [file join $scratch unknown_net.tcl]
+    ::compsize::write_file $path "[::compsize::read_file $expected]set wiring(clock_internal) 1.200\n"
+    list [catch {::compsize::wiring::read $path $nets} message] [string map [list $scratch/ {}] $message]
+} -result {1 {unknown_net.tcl: wiring(clock_internal) is not the wiring of a budget net}}
 
 test wiring-3.5 {the reader fails on a missing file} -body {
     set path [file join $cases reader none.tcl]
