@@ -130,7 +130,7 @@ The wiring of each net against its budget is given below, from ``make wiring`` o
 5. Results after extraction
 ---------------------------
 
-The figures below were measured on the extracted cell of the sizes and layout of sections 3 and 4 by the sign-off run of the tree committed with this note, called the final run below. DRC and LVS pass, and every binding row is met. The table gives each row at each corner, with the design point of each deterministic row after extraction.
+The figures below were measured on the extracted cell of the sizes and layout of sections 3 and 4 by the sign-off run of the tree committed with this note, called the final run below. DRC and LVS pass, and every binding row is met. The table gives each row at each corner, with the design point of each deterministic row after extraction. Every row but kickback is measured with ideal sources at INP and INN and with 50 ps edges at the CLK pin. Kickback is measured with 1 kOhm in series with each input and a 1 mV input. Runs by hand of the delay and kickback benches on the same extracted cell, outside CI, show that kickback grows with the input difference, and that at ss_cold decision time fails its limit when each input is driven through 1 kOhm, or when the CLK pin is driven by sky130_fd_sc_hd__clkbuf_4 or sky130_fd_sc_hd__clkbuf_2.
 
 .. list-table::
    :header-rows: 1
